@@ -1,0 +1,69 @@
+GATMO multiplier impedance at M = 2 and M = 16, top plate at 0.3, 0.5 and 0.7 V
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.include "../circuits/cmult.spice"
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+vref vref 0 {vref}
+
+* IB BENCH MIRROR
+iref ibd 0 {ib}
+xbm1 ibd ibd vddb vddb sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbm2 ib ibd vddb vddb sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* CONTROLS
+ven ena 0 {vdd}
+vk0 k0a 0 {vdd}
+vk1 k1a 0 {vdd*khigh}
+vk2 k2a 0 {vdd*khigh}
+vk3 k3a 0 {vdd*khigh}
+.param khigh=0
+xben ena 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
+xbk0 k0a 0 0 vddb vddb k0 sky130_fd_sc_hd__buf_2
+xbk1 k1a 0 0 vddb vddb k1 sky130_fd_sc_hd__buf_2
+xbk2 k2a 0 0 vddb vddb k2 sky130_fd_sc_hd__buf_2
+xbk3 k3a 0 0 vddb vddb k3 sky130_fd_sc_hd__buf_2
+
+* MULTIPLIER WITH ITS BIAS
+xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk i_wake bias
+xladder vdd 0 vref on onb vth_lo vth_hi vdn ladder
+xwake vdd 0 on onb i_wake ready readyb wake
+xdut vdd 0 vin vth_lo vdn k0 k1 k2 k3 on onb ready readyb i_cmult_src i_cmult_snk cmult
+* the comparators' and the ramp's load on vin, which the impedance excludes
+cvin vin 0 150f
+
+* AC DRIVE
+* The inductor only holds the top plate's operating point.
+lvin vin vinb 1e9
+vinb vinb 0 {level}
+.param level=0.5
+iac 0 vin dc 0 ac 1
+
+.control
+let worst2 = 0
+let worst16 = 0
+foreach code 0 1
+  foreach level 0.3 0.5 0.7
+    alterparam khigh = $code
+    alterparam level = $level
+    reset
+    ac dec 20 500 100k
+    let phase_err = abs(180*cph(v(vin))/pi + 90)
+    if $code = 0
+      meas ac err max phase_err from=6.25k to=62.5k
+      if err > const.worst2
+        let const.worst2 = err
+      end
+    else
+      meas ac err max phase_err from=0.78k to=7.8k
+      if err > const.worst16
+        let const.worst16 = err
+      end
+    end
+  end
+end
+let phase_err_m2_deg = const.worst2
+let phase_err_m16_deg = const.worst16
+print phase_err_m2_deg phase_err_m16_deg
+.endc
