@@ -34,7 +34,7 @@ cload clk_buf 0 20f
 .save v(clk_out) v(xdut.vin) i(vdd)
 .option method=gear
 .control
-tran 20n 370u 0 20n
+tran 20n 420u 0 20n
 meas tran t1 when v(clk_out)=0.9 rise=1
 meas tran t2 when v(clk_out)=0.9 rise=2
 meas tran t3 when v(clk_out)=0.9 rise=3

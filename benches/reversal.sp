@@ -13,14 +13,14 @@ xbm1 ibd ibd vddb vddb sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 
 xbm2 ib ibd vddb vddb sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * CONTROLS
-* en at 1 us; the ramp charges from 5 to 11 us, discharges from 11 to 17 us and charges again to the end
+* en at 1 us; the ramp charges from 10 to 16 us, discharges from 16 to 22 us and charges again to the end
 ven ena 0 pwl(0 0 1u 0 1.002u {vdd})
 vk0 k0a 0 {vdd}
 vk1 k1a 0 0
 vk2 k2a 0 0
 vk3 k3a 0 0
-vup upa 0 pwl(0 0 5u 0 5.002u {vdd} 11u {vdd} 11.002u 0 17u 0 17.002u {vdd})
-vdn dna 0 pwl(0 0 11u 0 11.002u {vdd} 17u {vdd} 17.002u 0)
+vup upa 0 pwl(0 0 10u 0 10.002u {vdd} 16u {vdd} 16.002u 0 22u 0 22.002u {vdd})
+vdn dna 0 pwl(0 0 16u 0 16.002u {vdd} 22u {vdd} 22.002u 0)
 xben ena 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 xbk0 k0a 0 0 vddb vddb k0 sky130_fd_sc_hd__buf_2
 xbk1 k1a 0 0 vddb vddb k1 sky130_fd_sc_hd__buf_2
@@ -42,17 +42,17 @@ xlatch vdd 0 hi lo ready lup ldn sr_latch
 .save v(vin) v(xdut.x)
 .option method=gear
 .control
-tran 10n 23u 0 10n
+tran 10n 28u 0 10n
 * Each settled ramp is extrapolated to the reversal from two points 1 us and 4 us away from it;
 * the step is the gap between the two lines at the reversal.
-meas tran a1 find v(vin) at=7u
-meas tran a2 find v(vin) at=10u
-meas tran b1 find v(vin) at=12u
-meas tran b2 find v(vin) at=15u
-meas tran d1 find v(vin) at=13u
-meas tran d2 find v(vin) at=16u
-meas tran c1 find v(vin) at=18u
-meas tran c2 find v(vin) at=21u
+meas tran a1 find v(vin) at=12u
+meas tran a2 find v(vin) at=15u
+meas tran b1 find v(vin) at=17u
+meas tran b2 find v(vin) at=20u
+meas tran d1 find v(vin) at=18u
+meas tran d2 find v(vin) at=21u
+meas tran c1 find v(vin) at=23u
+meas tran c2 find v(vin) at=26u
 let top_before = a2 + (a2 - a1)/3
 let top_after = b1 - (b2 - b1)/3
 let bottom_before = d2 + (d2 - d1)/3
@@ -64,8 +64,8 @@ if step_lo_mv > step_hi_mv
   let step_mv = step_lo_mv
 end
 * x sits at ref + iC/Gm, so its shift between the settled up and down ramps gives the loop's Gm
-meas tran xup find v(xdut.x) at=10u
-meas tran xdown find v(xdut.x) at=15u
+meas tran xup find v(xdut.x) at=15u
+meas tran xdown find v(xdut.x) at=20u
 let gm_us = @iref[dc]/(xup - xdown)*1e6
 print step_mv step_hi_mv step_lo_mv gm_us
 .endc

@@ -46,7 +46,7 @@ xout vdd 0 x vin fr fx vcn vcp dn2 dp2 i_cmult_src on onb k0 k1 k2 k3 out_mirror
 xotan vdd 0 vdn dn2s vcn i_cmult_snk on onb cascode_ota_n
 xotap vdd 0 dp2s vcp i_cmult_snk i_cmult_src on onb cascode_ota_p
 xcp vin x sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcx x 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcx x 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xpdx x onb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdv vin onb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtien x readyb vin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

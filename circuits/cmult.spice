@@ -8,7 +8,7 @@ xotap vdd vss dp2 vcp isnk isrc on onb cascode_ota_p
 
 * CAPACITORS
 xcp vin x sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ Cplaced 5 pF, bottom plate on x so its parasitic lands on the virtual ground
-xcx x vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Cx 3.2 pF sets the Gm loop crossover near 3 MHz
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ Cx 6 pF keeps the Gm loop crossover below the line-follower loops
 
 * PLATES
 xpdx x onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bottom plate to vss in power-down

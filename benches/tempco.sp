@@ -1,0 +1,45 @@
+GATMO period at M = 8 at -40 C and at 85 C
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.include "../circuits/cmult.spice"
+.include "../circuits/gatmo.spice"
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+vref vref 0 {vref}
+
+* IB BENCH MIRROR
+iref ibd 0 {ib}
+xbm1 ibd ibd vddb vddb sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbm2 ib ibd vddb vddb sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* CONTROLS
+* K = 7, en high at 2 us
+ven ena 0 pwl(0 0 2u 0 2.002u {vdd})
+xben ena 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
+xbk0 vddb 0 0 vddb vddb k0 sky130_fd_sc_hd__buf_2
+xbk1 vddb 0 0 vddb vddb k1 sky130_fd_sc_hd__buf_2
+xbk2 vddb 0 0 vddb vddb k2 sky130_fd_sc_hd__buf_2
+xbk3 0 0 0 vddb vddb k3 sky130_fd_sc_hd__buf_2
+
+* MACRO AND LOAD
+xdut vdd 0 en k0 k1 k2 k3 ib vref clk_out gatmo
+xload clk_out 0 0 vddb vddb clk_buf sky130_fd_sc_hd__clkbuf_4
+cload clk_buf 0 20f
+
+.save v(clk_out)
+.option method=gear
+.control
+set temp = -40
+tran 20n 160u 0 20n
+meas tran ta when v(clk_out)=0.9 rise=2
+meas tran tb when v(clk_out)=0.9 rise=3
+let cold_us = (tb - ta)*1e6
+set temp = 85
+tran 20n 160u 0 20n
+meas tran tc when v(clk_out)=0.9 rise=2
+meas tran td when v(clk_out)=0.9 rise=3
+let hot_us = (td - tc)*1e6
+let period_change_pct = 100*abs(hot_us - tran1.cold_us)/tran1.cold_us
+print tran1.cold_us hot_us period_change_pct
+.endc

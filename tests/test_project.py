@@ -1,0 +1,91 @@
+"""Checks of the project's own netlists, generated files, benches and planted faults."""
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po"}
+
+
+def cards(path):
+    """The netlist's cards, continuation lines joined, comments and inline comments removed."""
+    text = path.read_text().replace("\n+", " ")
+    lines = [re.sub(r"\s+\$\s.*", "", line).strip() for line in text.split("\n")]
+    return [line for line in lines if line and not line.startswith("*")]
+
+
+def own_cells():
+    return {path.stem for path in (ROOT / "circuits").glob("*.spice")}
+
+
+class Netlists(unittest.TestCase):
+    def test_one_block_a_file(self):
+        for path in sorted((ROOT / "circuits").glob("*.spice")):
+            with self.subTest(path.name):
+                heads = [card.split()[1] for card in cards(path) if card.lower().startswith(".subckt")]
+                self.assertEqual(heads, [path.stem])
+
+    def test_devices(self):
+        cells = own_cells()
+        for path in sorted((ROOT / "circuits").glob("*.spice")):
+            for card in cards(path):
+                words = card.split()
+                name = words[0].lower()
+                if name.startswith("."):
+                    continue
+                with self.subTest(f"{path.name}: {words[0]}"):
+                    self.assertFalse(re.search(r"(?i)(^|\s)(m|mult)\s*=", card), "m= or mult= on a device")
+                    if name.startswith("c"):
+                        self.assertTrue(name.startswith("cw_"), "a plain capacitor is only a wire estimate")
+                        continue
+                    self.assertTrue(name.startswith("x"), "only kit devices and own blocks stand in a block")
+                    model = [word for word in words if "=" not in word][-1]
+                    self.assertTrue(model in KIT_DEVICES or model in cells, f"{model} is neither an allowed kit device nor a block")
+                    if "fet_01v8" in model:
+                        for key in ("ad", "as", "pd", "ps"):
+                            self.assertRegex(card, rf"\b{key}=", f"{key} missing")
+
+    def test_generated_out_mirror_is_current(self):
+        with tempfile.TemporaryDirectory() as folder:
+            script = Path(folder) / "out_mirror.py"
+            script.write_text((ROOT / "circuits/out_mirror.py").read_text())
+            subprocess.run([sys.executable, str(script)], check=True)
+            self.assertEqual((Path(folder) / "out_mirror.spice").read_text(), (ROOT / "circuits/out_mirror.spice").read_text())
+
+
+class Benches(unittest.TestCase):
+    def test_stability_bench_follows_cmult(self):
+        """The stability deck rebuilds cmult with its loops opened; apart from the break nodes it must be the same."""
+        rename = {"vss": "0", "isrc": "i_cmult_src", "isnk": "i_cmult_snk", "ref": "vth_lo"}
+        inside = [card for card in cards(ROOT / "circuits/cmult.spice") if not card.startswith(".")]
+        expected = sorted(" ".join(rename.get(word, word) for word in card.split()) for card in inside)
+        opened = {"xg": "x", "dn2s": "dn2", "dp2s": "dp2"}
+        names = {card.split()[0] for card in inside}
+        deck = [card for card in cards(ROOT / "benches/stability.sp") if card.split()[0] in names]
+        found = sorted(" ".join(opened.get(word, word) for word in card.split()) for card in deck)
+        self.assertEqual(found, expected)
+
+    def test_every_bench_has_a_title_and_no_lib(self):
+        for path in sorted((ROOT / "benches").glob("*.sp")):
+            with self.subTest(path.name):
+                first = path.read_text().split("\n")[0]
+                self.assertTrue(first and not first.startswith((".", "*")), "a deck starts with its title line")
+                self.assertNotRegex(path.read_text(), r"(?im)^\s*\.lib\s", "signoff supplies the models")
+
+
+class Faults(unittest.TestCase):
+    def test_patches_are_marked_and_apply(self):
+        patches = sorted((ROOT / "tests/faults").glob("*.patch"))
+        self.assertTrue(patches)
+        for path in patches:
+            with self.subTest(path.name):
+                self.assertTrue(path.read_text().startswith("Deliberate test bug"))
+                done = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(path)], cwd=ROOT, capture_output=True, text=True)
+                self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
