@@ -1,6 +1,5 @@
 GATMO oscillator from power-down at M = 2, then again at M = 16
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-.include "../circuits/cmult.spice"
 .include "../circuits/gatmo.spice"
 
 * SUPPLIES

@@ -1,7 +1,6 @@
 GATMO power-down current at the vdd, vref and ib pins
 
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-.include "../circuits/cmult.spice"
 .include "../circuits/gatmo.spice"
 
 * The default reltol misreads sub-uA currents by percents, and trapezoidal integration leaves

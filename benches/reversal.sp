@@ -1,6 +1,5 @@
 GATMO reversal step of the multiplier and ramp at M = 2
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-.include "../circuits/cmult.spice"
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -1,6 +1,5 @@
 GATMO period at M = 8 at -40 C and at 85 C
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-.include "../circuits/cmult.spice"
 .include "../circuits/gatmo.spice"
 
 * SUPPLIES

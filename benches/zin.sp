@@ -1,6 +1,5 @@
 GATMO multiplier impedance at M = 2 and M = 16, top plate at 0.3, 0.5 and 0.7 V
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-.include "../circuits/cmult.spice"
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -10,9 +10,19 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 
 **NMOS half of the multiplier latched off after a large step.** When x fell well below ref, the X side of the pair took the whole tail, the fold current on that side went to zero and the NMOS master node fell below ground. Recovery then ran through the PMOS half only and took microseconds. Cause: the same wake disturbance as above. Fix: as above. The fold current of 0.5 uA a side is the headroom left against such steps.
 
-**Line followers oscillated at K = 15.** From its operating point the whole multiplier went into a 1.7 MHz oscillation at K = 15, with the gate lines swinging by 1 V. K = 1 was stable. Cause: each master node and its line follower form a local loop. At K = 15 the PMOS line carries 24 units and the follower pole falls to the local crossover. Fix: 0.3 pF on each master node makes it the dominant pole of the local loop. A voltage injection at the follower gate gave a meaningless loop gain here, because the master node has a high impedance. The fix was checked with a transient started from the operating point.
+**Line followers oscillated at K = 15.** From its operating point the whole multiplier went into a 1.7 MHz oscillation at K = 15, with the gate lines swinging by 1 V. K = 1 was stable. Cause: each master node and its line follower form a local loop. At K = 15 the PMOS line carries 24 units and the follower pole falls near the local crossover. A voltage injection at the follower gate gave no usable loop gain, because the master node has a high impedance, so each fix was checked by transients at K = 15, one started from the operating point and one from power-down. With 0.12 pF on each master node the loop oscillated from its operating point. With 0.3 pF it was stable there, but a start from power-down fell into a limit cycle that lasted through the whole M = 16 run of the osc bench (periods of 61.7 us, then 3.0 us). Fix: 0.5 pF on each master node, and a 6 us wake (1.2 pF timing capacitor) so that the multiplier settles with its plates tied before they are released. The osc bench then runs clean at M = 16 at every corner.
 
-**Gm loop margin against reversal step.** Adding the master-node capacitors slowed the mirrors, and the Gm loop margin fell to 39 to 49 degrees with Cx = 3.2 pF. Cx of 6 pF brought the crossover down to 2 MHz but raised the reversal step to 20.1 mV. A pair at 3 uA a side gives a step of 17.2 mV, and the margin is then 42.8 degrees at K = 4, still short of 45. These are the first three attempts on row stability_gm_loop, which stays open.
+**Gm loop margin (row stability_gm_loop, open).** The master-node capacitors that keep the line followers stable slow the mirrors. The attempts so far, all at tt on the schematic:
+
+| Attempt | Change | Worst margin | Reversal step | Note |
+|---|---|---|---|---|
+| 1 | 0.145 pF on the master nodes, Cx 3.2 pF | 38.7 deg | 16.6 mV | cascode loops also short (3 and 31 deg) |
+| 2 | 72 fF, 0.4 pF on the OTA outputs | 45.7 deg | not run | K = 15 oscillated in the transient |
+| 3 | 0.4 pF, Cx 6 pF | 42.9 deg | 20.1 mV | step over its limit |
+| 4 | 0.3 pF, pair at 3 uA a side | 42.8 deg | 17.2 mV | limit cycle after a start from power-down |
+| 5 | 0.5 pF (as built) | 33.0 deg | 17.0 mV | clean in every transient; 35.4 at ss_cold, 26.6 at ff_hot |
+
+The loop crosses over near 2 MHz and the follower loops close near 4 to 5 MHz, so the margin is set by the ratio of the two. Raising it needs faster line drive at the same follower current, or a lower crossover without more Cx, which the reversal step does not allow.
 
 **Cascode loops at K = 1.** With only group 1 enabled, the OTA output line was light and the cascode loops crossed over at 13 to 16 MHz, near the drain-node pole, with 3 and 31 degrees of margin. Fix: 0.4 pF on each OTA output. Both loops now cross over near 1 to 2 MHz with at least 79 degrees of margin.
 
@@ -43,3 +53,7 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 **Bias compliance of comparator_lo.** Its bias diode sat at 0.40 V at ss_cold, too low for the cascoded sink in bias. Fix: w = 8, l = 1 mirror units (0.47 V).
 
 **Slow first cut.** 61 ns step delay at tt, from the first stage slewing into a large second-stage gate. Fix: a smaller second-stage device and more tail current.
+
+## Whole macro
+
+**Period ratio low (row period_ratio, open).** T(M=16)/T(M=2) is 7.58 at tt and 7.39 to 7.87 over the ten seeds, two of them under 7.52. The codes bench shows the same trend: the period falls short of M times half the M = 2 period by 2.3% at M = 4 and 4.3% at M = 8. Cause: the reversal step grows with M, because the Cx term of the series resistance is Cx (1 - 1/M) / (Cplaced M Gm) and M Gm is held constant, while the comparator overshoot only lengthens the short periods. The next step is a smaller Cx with faster line drive, which the Gm loop margin also needs.
