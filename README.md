@@ -39,9 +39,9 @@ always-on current sources between vin and diode dumps.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (no block is drawn yet), simulated
-by `signoff sim signoff/gatmo.toml BENCH --corner CORNER`, which runs the same decks that
-`signoff run signoff/gatmo.toml` runs. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
+All figures are from the schematic with estimated wire loads (no block is drawn yet). They were simulated
+by `signoff run signoff/gatmo.toml` on a clean clone (the CI run), and each matches the one
+`signoff sim signoff/gatmo.toml BENCH --corner CORNER` printed while designing. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
 resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The mismatch run is ten fixed
 seeds at tt.
 
@@ -65,7 +65,7 @@ seeds at tt.
 | PMOS cascode loop margin (deg) | 45 | 78.5 | 81.5 | 74.9 | stability |
 | bias start-up (us) | 2 | 0.58 | 0.62 | 0.57 | startup |
 | power-down current (nA) | 200 at ff_hot | 0.61 | 0.70 | 1.43 | pd |
-| period change -40 to 85 C at M = 8 (%) | 1 (stretch) | **2.8** | | | tempco |
+| period change -40 to 85 C at M = 8 (%) | 1 (stretch) | **2.8** | **3.0** | **2.5** | tempco |
 | periods at K = 2, 3, 4, 7, 8 against the line (%) | 5 (own row) | 4.3 | | | codes |
 
 Rows in bold miss their limit and stand in `signoff/pending`, as does every part not built yet
