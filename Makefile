@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/gatmo.toml
-BENCHES := osc zin reversal comparator stability startup pd tempco
+BENCHES := osc zin reversal comparator stability startup pd tempco codes
 
 .PHONY: all test unit signoff clean netlists $(BENCHES)
 

@@ -96,7 +96,7 @@ def lines():
     for key, node in (("n", "fx"), ("p", "fr")):
         line = SIDES[key][0]
         out.append(mos(f"xf{key}", "vdd", node, line, "vss", 40, 0.5, "line follower, weak inversion"))
-        out.append(mos(f"xi{key}", line, "isrc", "vss", "vss", 28, 2, "14 uA: line pole near 20 MHz with all 24 units on it"))
+        out.append(mos(f"xi{key}", line, "isrc", "vss", "vss", 28, 2, "14 uA, sized for a line pole near 20 MHz with all 24 units on it"))
         out.append(f"xc{node} {node} vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF: dominant pole of the follower loop")
     out += ["", "* POWER-DOWN CLAMPS"]
     out.append(mos("xfrclamp", "fr", "onb", "vss", "vss", 0.42, 0.15))
