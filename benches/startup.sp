@@ -20,24 +20,12 @@ Xcopy copy in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 Rcopy copy vss 1meg
 .ends
 
-* SUPPLIES
-Vdd vdd 0 {vdd}
-Vdigital vdigital 0 {vdd}
-Vbench vbench 0 {vdd}
-Vref_source vref_source 0 {vref}
-Rref vref_source vref 100
-
-* IB BENCH MIRROR
-Iref ib_ref 0 {ib}
-Xib_ref ib_ref ib_ref vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xib_out ib_drain ib_ref vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vm_ib ib_drain ib 0
-Cw_ib ib 0 20f
+.include "supplies.spice"
 
 * ENABLE
 Ven en_source 0 PWL(0 0 1u 0 1.002u {vdd})
 Ren en_source en_in 1k
-Xen_buffer en_in 0 0 vdigital vdigital en sky130_fd_sc_hd__buf_2
+Xen_buffer en_in 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
 Xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk i_wake bias

@@ -1,0 +1,96 @@
+"""Checks of benches/mismatch.py on run folders with known answers."""
+import importlib.util
+import math
+import statistics
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("mismatch", ROOT / "benches/mismatch.py")
+mismatch = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(mismatch)
+
+
+def make_run(folder, samples):
+    for seed, values in samples.items():
+        run = Path(folder) / "spec/osc" / f"tt_sample_{seed}"
+        run.mkdir(parents=True)
+        lines = ["Doing analysis at TEMP = 27.000000"] + [f"{name} = {value}" for name, value in values.items()]
+        (run / "run.log").write_text("\n".join(lines) + "\n")
+
+
+class Mismatch(unittest.TestCase):
+    def test_statistics_and_misses(self):
+        ratios = {1: 7.9, 2: 8.1, 3: 7.5, 4: 8.6, 5: 8.0}
+        with tempfile.TemporaryDirectory() as folder:
+            make_run(folder, {seed: {"period_ratio": r, "ceq_ratio": r * 1.02} for seed, r in ratios.items()})
+            text = mismatch.report(mismatch.read_run(folder), 7.52, 8.48, folder)
+        self.assertIn(f"| mean of T16/T2 | {statistics.mean(ratios.values()):.4f}", text)
+        self.assertIn(f"| sigma | {statistics.stdev(ratios.values()):.4f}", text)
+        self.assertIn("| seeds outside 7.52 to 8.48 | 2 |", text)
+        self.assertIn("- seed 3: T16/T2 = 7.5000", text)
+        self.assertIn("- seed 4: T16/T2 = 8.6000", text)
+        self.assertIn("explains 100% of the variance", text)
+
+    def test_share_follows_the_capacitance_ratio(self):
+        ratio = [7.8, 8.0, 8.2, 7.9, 8.1]
+        self.assertAlmostEqual(mismatch.share_explained(ratio, [r * 1.03 for r in ratio]), 1.0)
+        unrelated = [8.0, 7.8, 8.0, 8.2, 8.0]
+        self.assertLess(mismatch.share_explained(ratio, unrelated), 0.2)
+        self.assertAlmostEqual(mismatch.share_explained(ratio, unrelated), mismatch.share_explained(list(reversed(ratio)), list(reversed(unrelated))))
+
+    def test_worst_seeds_in_order(self):
+        ratios = {seed: 7.6 + 0.05 * ((seed * 7) % 12) for seed in range(1, 13)}
+        with tempfile.TemporaryDirectory() as folder:
+            make_run(folder, {seed: {"period_ratio": r, "ceq_ratio": r} for seed, r in ratios.items()})
+            text = mismatch.report(mismatch.read_run(folder), 7.52, 8.48, folder)
+        rows = [line for line in text.splitlines() if line.startswith("| ") and line[2].isdigit()]
+        listed = [float(row.split("|")[2]) for row in rows]
+        self.assertEqual(listed[:5], [round(r, 4) for r in sorted(ratios.values())[:5]])
+        self.assertEqual(listed[-5:], [round(r, 4) for r in sorted(ratios.values())[-5:]])
+
+    def test_broken_seed_is_a_miss_not_a_statistic(self):
+        with tempfile.TemporaryDirectory() as folder:
+            make_run(folder, {1: {"period_ratio": 8.0, "ceq_ratio": 8.1}, 2: {"period_ratio": 7.9, "ceq_ratio": 8.0},
+                              3: {"period_ratio": 8.1, "ceq_ratio": 8.2}, 4: {"period_ratio": 0.015, "ceq_ratio": 0.9},
+                              5: {"period_m2_us": 16.0}})
+            text = mismatch.report(mismatch.read_run(folder), 7.52, 8.48, folder)
+        self.assertIn("| mean of T16/T2 | 8.0000", text)
+        self.assertIn("| seeds that did not oscillate as measured (left out above) | 2 |", text)
+        self.assertIn("- seed 4:", text)
+        self.assertIn("- seed 5: no period ratio", text)
+
+    def test_a_failed_measure_voids_the_sample(self):
+        with tempfile.TemporaryDirectory() as folder:
+            make_run(folder, {1: {"period_ratio": 8.0, "ceq_ratio": 8.1}, 2: {"period_ratio": 7.9, "ceq_ratio": 8.0},
+                              3: {"period_ratio": 8.1, "ceq_ratio": 8.2}, 4: {"period_ratio": 7.0, "ceq_ratio": 7.0}})
+            log = Path(folder) / "spec/osc/tt_sample_4/run.log"
+            log.write_text("Error: measure  g3  when(WHEN) : out of interval\n" + log.read_text())
+            text = mismatch.report(mismatch.read_run(folder), 7.52, 8.48, folder)
+        self.assertIn("| seeds outside 7.52 to 8.48 | 0 |", text)
+        self.assertIn("- seed 4: the run stopped with 'Error: measure  g3", text)
+
+    def test_garbled_or_missing_input_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            make_run(folder, {1: {"period_ratio": "7.9x", "ceq_ratio": 8.0}})
+            with self.assertRaises(mismatch.RunError):
+                mismatch.read_run(folder)
+        with tempfile.TemporaryDirectory() as folder:
+            make_run(folder, {1: {"period_ratio": "nan", "ceq_ratio": 8.0}})
+            with self.assertRaises(mismatch.RunError):
+                mismatch.read_run(folder)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(mismatch.RunError):
+                mismatch.read_run(folder)
+            (Path(folder) / "spec/osc/tt_sample_1").mkdir(parents=True)
+            with self.assertRaises(mismatch.RunError):
+                mismatch.read_run(folder)
+
+    def test_limits_come_from_the_lock(self):
+        low, high = mismatch.limits()
+        self.assertTrue(math.isclose(low, 7.52) and math.isclose(high, 8.48))
+
+
+if __name__ == "__main__":
+    unittest.main()
