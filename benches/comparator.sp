@@ -33,13 +33,13 @@ Xsw_hi ibias_hi onb sw_hi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 
 * THRESHOLD TAPS
 * Each tap is a Thevenin source behind the ladder impedance, with the ladder's
-* 0.5 pF decoupling.
+* 0.5 pF decoupling at vth_lo and only wiring at vth_hi.
 Vtap_lo tap_lo_src 0 {vth_lo}
 Rtap_lo tap_lo_src tap_lo {rtap}
 Ctap_lo tap_lo 0 0.5p
 Vtap_hi tap_hi_src 0 {vth_hi}
 Rtap_hi tap_hi_src tap_hi {rtap}
-Ctap_hi tap_hi 0 0.5p
+Ctap_hi tap_hi 0 20f
 
 * INPUT
 * Wake at the lower threshold, steps of 20 mV each side of a threshold, then

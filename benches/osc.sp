@@ -5,10 +5,10 @@ GATMO oscillator from power-down at M = 2, then again at M = 16, and a supply st
 .include "supplies.spice"
 
 * CONTROLS
-* First run: en low at 0, high at 5 us; low at 80 us while K goes from 1 to 15; high again at 90 us.
+* First run: en low at 0, high at 5 us; low at 90 us while K goes from 1 to 15; high again at 100 us.
 * Second run: K = 15 throughout, en high at 5 us, vdd 50 mV up at 45 us on the first up-ramp.
-.param tcode=85u step=0
-ven ena 0 pwl(0 0 5u 0 5.002u {vdd} 80u {vdd} 80.002u 0 90u 0 90.002u {vdd})
+.param tcode=95u step=0
+ven ena 0 pwl(0 0 5u 0 5.002u {vdd} 90u {vdd} 90.002u 0 100u 0 100.002u {vdd})
 vk0 k0a 0 {vdd}
 vk1 k1a 0 pwl(0 0 {tcode} 0 {tcode+2n} {vdd})
 vk2 k2a 0 pwl(0 0 {tcode} 0 {tcode+2n} {vdd})
@@ -28,26 +28,25 @@ cload clk_buf 0 20f
 .save v(clk_out) v(xdut.vin) v(xdut.xcmult.x) v(xdut.vth_lo) v(xdut.vth_hi) i(vdd)
 .option method=gear
 .control
-tran 20n 480u 0 20n
+tran 20n 540u 0 20n
 
 * PERIODS
 meas tran t1 when v(clk_out)=0.9 rise=1
 meas tran t2 when v(clk_out)=0.9 rise=2
 meas tran t3 when v(clk_out)=0.9 rise=3
 meas tran t4 when v(clk_out)=0.9 rise=4
-meas tran t5 when v(clk_out)=0.9 rise=5
 meas tran f3 when v(clk_out)=0.9 fall=3
 meas tran f4 when v(clk_out)=0.9 fall=4
-meas tran u1 when v(clk_out)=0.9 rise=1 td=90u
-meas tran u2 when v(clk_out)=0.9 rise=2 td=90u
-meas tran u3 when v(clk_out)=0.9 rise=3 td=90u
-meas tran g2 when v(clk_out)=0.9 fall=2 td=90u
-meas tran g3 when v(clk_out)=0.9 fall=3 td=90u
+meas tran u1 when v(clk_out)=0.9 rise=1 td=100u
+meas tran u2 when v(clk_out)=0.9 rise=2 td=100u
+meas tran u3 when v(clk_out)=0.9 rise=3 td=100u
+meas tran g2 when v(clk_out)=0.9 fall=2 td=100u
+meas tran g3 when v(clk_out)=0.9 fall=3 td=100u
 meas tran vmax2 max v(xdut.vin) from=t3 to=t4
 meas tran vmin2 min v(xdut.vin) from=t3 to=t4
 meas tran idd16 avg i(vdd) from=u2 to=u3
-meas tran vhi avg v(xdut.vth_hi) from=t3 to=t5
-meas tran vlo avg v(xdut.vth_lo) from=t3 to=t5
+meas tran vhi avg v(xdut.vth_hi) from=t3 to=t4
+meas tran vlo avg v(xdut.vth_lo) from=t3 to=t4
 let period_m2_us = (t4 - t3)*1e6
 let period_m16_us = (u3 - u2)*1e6
 let period_ratio = period_m16_us/period_m2_us

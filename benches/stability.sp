@@ -1,10 +1,10 @@
-GATMO loop gains: Gm loop at K = 1, 4, 8, 15 and both cascode loops at K = 1 and 15
+GATMO loop gains: Gm loop at six codes at balance and under the ramp's current, follower and cascode loops at K = 1 and 15
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 .include "supplies.spice"
 
 * CONTROLS
-.param code=1
+.param code=1 ix=0
 ven ena 0 {vdd}
 vk0 k0a 0 {vdd*(code-2*floor(code/2))}
 vk1 k1a 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -30,15 +30,58 @@ xcmplo vdd 0 vth_lo vin on onb i_cmp_lo lo comparator_lo
 xlatch vdd 0 hi lo ready lup ldn sr_latch
 
 * MULTIPLIER
-* The lines of cmult, with each loop opened at a gate: the Gm pair's x input (xg)
-* and the sense input of each cascode OTA (dn2s, dp2s). The gates draw no current,
-* so a series voltage injection there gives the loop gain.
-xgm vdd 0 xg vth_lo on onb i_cmult_snk i_cmult_src fr fx gm_core
-xout vdd 0 x vin fr fx vcn vcp dn2 dp2 i_cmult_src on onb k0 k1 k2 k3 out_mirror
+* The cards of cmult, with each loop opened at a gate: the Gm pair's input (xgp), the two follower
+* gates (frg, fxg) and the sense input of each cascode OTA (dn2s, dp2s).
+xgm vdd 0 xgp refq on onb i_cmult_snk i_cmult_src fr fx gm_core
+xout vdd 0 x vin fr fx frg fxg vcn vcp dn2 dp2 i_cmult_src on onb k0 k1 k2 k3 out_mirror
 xotan vdd 0 vdn dn2s vcn i_cmult_snk on onb cascode_ota_n
 xotap vdd 0 dp2s vcp i_cmult_snk i_cmult_src on onb cascode_ota_p
+xrl0 x lr0 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl1 lr0 lr1 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl2 lr1 lr2 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl3 lr2 lr3 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl4 lr3 lr4 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl5 lr4 lr5 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl6 lr5 lr6 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl7 lr6 lr7 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl8 lr7 lr8 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl9 lr8 lr9 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl10 lr9 lr10 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl11 lr10 lr11 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl12 lr11 lr12 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrl13 lr12 xg 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrz0 xg lz0 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrz1 lz0 lz1 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrz2 lz1 lz2 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrz3 lz2 lz3 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrz4 lz3 lz4 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrz5 lz4 nc 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xcc nc vref nc 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx0 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx1 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx2 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx3 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx4 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx5 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xriso vref vcap 0 sky130_fd_pr__res_high_po w=0.35 l=10
+xcdec0 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcdec1 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcdec2 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcdec3 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcdec4 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcdec5 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrf0 vth_lo rf0 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrf1 rf0 rf1 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrf2 rf1 rf2 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrf3 rf2 rf3 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrf4 rf3 rf4 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrf5 rf4 rf5 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrf6 rf5 rf6 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrf7 rf6 rf7 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrf8 rf7 rf8 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrf9 rf8 refq 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xcrf refq vref refq 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcp vin x sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcx x 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xpdx x onb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdv vin onb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtien x readyb vin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,10 +90,23 @@ cw_x x 0 100f
 cw_vin vin 0 50f
 
 * LOOP BREAKS
-.param agm=1 acn=0 acp=0
-vbgm x xg dc 0 ac {agm}
+* The pair gate and the follower gates face high impedances on both sides, so each of those loops
+* is read by two injections, a series voltage and a shunt current; the OTA inputs face the low
+* impedance of a cascode source, and a series voltage alone serves.
+.param avg=0 aig=0 avn=0 ain=0 avp=0 aip=0 acn=0 acp=0
+vzg xg xgp dc 0 ac {avg}
+izg 0 xgp dc 0 ac {aig}
+vzn fx fxg dc 0 ac {avn}
+izn 0 fxg dc 0 ac {ain}
+vzp fr frg dc 0 ac {avp}
+izp 0 frg dc 0 ac {aip}
 vbcn dn2 dn2s dc 0 ac {acn}
 vbcp dp2 dp2s dc 0 ac {acp}
+
+* RAMP CURRENT
+* On a settled ramp iC = IB/M flows through Cplaced into x; a DC source of that size puts the loop
+* at the operating point of an up-ramp (ix > 0) or a down-ramp (ix < 0).
+ixs 0 x dc {ix}
 
 * The inductor only holds the top plate's operating point; above a few hertz vin sees the ramp's current source.
 lvin vin vinb 1e9
@@ -58,55 +114,132 @@ vinb vinb 0 0.5
 
 .control
 let pm_gm = 180
+let pm_ln = 180
+let pm_lp = 180
 let pm_cn = 180
 let pm_cp = 180
-foreach lp 0 1 2
-  foreach k 1 4 8 15
-    if $lp = 0 or $k = 1 or $k = 15
-      alterparam agm = 0
-      alterparam acn = 0
-      alterparam acp = 0
-      if $lp = 0
-        alterparam agm = 1
-      end
-      if $lp = 1
-        alterparam acn = 1
-      end
-      if $lp = 2
-        alterparam acp = 1
-      end
-      alterparam code = $k
-      reset
-      ac dec 40 1k 1g
-      if $lp = 0
-        let gain = -v(x)/v(xg)
-      end
-      if $lp = 1
-        let gain = -v(dn2)/v(dn2s)
-      end
-      if $lp = 2
-        let gain = -v(dp2)/v(dp2s)
-      end
-      let mag = db(gain)
-      let phase = 180*cph(gain)/pi
-      meas ac fcross when mag=0 fall=1
-      meas ac phcross find phase at=fcross
-      let margin = 180 + phcross
-      echo "loop $lp at K = $k: crossover $&fcross Hz, phase margin $&margin deg"
-      if $lp = 0 and margin < const.pm_gm
-        let const.pm_gm = margin
-      end
-      if $lp = 1 and margin < const.pm_cn
-        let const.pm_cn = margin
-      end
-      if $lp = 2 and margin < const.pm_cp
-        let const.pm_cp = margin
-      end
+
+* GM LOOP
+foreach k 1 2 4 6 8 15
+  foreach dir 0 1 -1
+    alterparam code = $k
+    let ixv = $dir*@iref[dc]/($k + 1)
+    alterparam ix = $&ixv
+    alterparam avg = 1
+    alterparam aig = 0
+    reset
+    ac dec 20 10k 300meg
+    let tv = -v(xg)/v(xgp)
+    set first = $curplot
+    alterparam avg = 0
+    alterparam aig = 1
+    reset
+    ac dec 20 10k 300meg
+    let ti = -i(vzg)/(i(vzg) + 1)
+    let tvp = {$first}.tv
+    let loop = (tvp*ti - 1)/(tvp + ti + 2)
+    let mag = db(loop)
+    let phase = 180*cph(loop)/pi
+    meas ac fcross when mag=0 fall=1
+    meas ac phcross find phase at=fcross
+    let margin = 180 + phcross
+    echo "Gm loop at K = $k, ramp current $dir: crossover $&fcross Hz, phase margin $&margin deg"
+    if margin < const.pm_gm
+      let const.pm_gm = margin
     end
+    alterparam aig = 0
   end
 end
+alterparam ix = 0
+
+* FOLLOWER LOOPS
+foreach side 1 2
+  foreach k 1 15
+    alterparam code = $k
+    if $side = 1
+      alterparam avn = 1
+    else
+      alterparam avp = 1
+    end
+    reset
+    ac dec 20 100k 1g
+    if $side = 1
+      let tv = -v(fx)/v(fxg)
+    else
+      let tv = -v(fr)/v(frg)
+    end
+    set first = $curplot
+    alterparam avn = 0
+    alterparam avp = 0
+    if $side = 1
+      alterparam ain = 1
+    else
+      alterparam aip = 1
+    end
+    reset
+    ac dec 20 100k 1g
+    if $side = 1
+      let ib = i(vzn)
+    else
+      let ib = i(vzp)
+    end
+    let ti = -ib/(ib + 1)
+    let tvp = {$first}.tv
+    let loop = (tvp*ti - 1)/(tvp + ti + 2)
+    let mag = db(loop)
+    let phase = 180*cph(loop)/pi
+    meas ac fcross when mag=0 fall=1
+    meas ac phcross find phase at=fcross
+    let margin = 180 + phcross
+    echo "follower loop $side at K = $k: crossover $&fcross Hz, phase margin $&margin deg"
+    if $side = 1 and margin < const.pm_ln
+      let const.pm_ln = margin
+    end
+    if $side = 2 and margin < const.pm_lp
+      let const.pm_lp = margin
+    end
+    alterparam ain = 0
+    alterparam aip = 0
+  end
+end
+
+* CASCODE LOOPS
+foreach side 1 2
+  foreach k 1 15
+    alterparam code = $k
+    if $side = 1
+      alterparam acn = 1
+    else
+      alterparam acp = 1
+    end
+    reset
+    ac dec 20 1k 1g
+    if $side = 1
+      let loop = -v(dn2)/v(dn2s)
+    else
+      let loop = -v(dp2)/v(dp2s)
+    end
+    let mag = db(loop)
+    let phase = 180*cph(loop)/pi
+    meas ac fcross when mag=0 fall=1
+    meas ac phcross find phase at=fcross
+    let margin = 180 + phcross
+    echo "cascode loop $side at K = $k: crossover $&fcross Hz, phase margin $&margin deg"
+    if $side = 1 and margin < const.pm_cn
+      let const.pm_cn = margin
+    end
+    if $side = 2 and margin < const.pm_cp
+      let const.pm_cp = margin
+    end
+    alterparam acn = 0
+    alterparam acp = 0
+  end
+end
+
 let pm_gm_deg = const.pm_gm
+let pm_follower_n_deg = const.pm_ln
+let pm_follower_p_deg = const.pm_lp
 let pm_cas_n_deg = const.pm_cn
 let pm_cas_p_deg = const.pm_cp
-print pm_gm_deg pm_cas_n_deg pm_cas_p_deg
+print pm_gm_deg pm_follower_n_deg pm_follower_p_deg pm_cas_n_deg pm_cas_p_deg
 .endc

@@ -6,7 +6,7 @@ xladder vdd vss vref on onb vth_lo vth_hi vdn ladder
 xwake vdd vss on onb i_wake ready readyb wake
 
 * MULTIPLIER AND RAMP
-xcmult vdd vss vin vth_lo vdn k0 k1 k2 k3 on onb ready readyb i_cmult_src i_cmult_snk cmult
+xcmult vdd vss vin vth_lo vdn vref k0 k1 k2 k3 on onb ready readyb i_cmult_src i_cmult_snk cmult
 xramp vdd vss vin up dn on onb i_ramp_src i_ramp_snk ramp
 
 * WINDOW

@@ -22,9 +22,10 @@ Xunit2_lower_b vdn tap1 vss sky130_fd_pr__res_high_po w=0.69 l=100
 Xunit1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=100
 
 * TAP DECOUPLING
-Xdecouple_hi vth_hi vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, 1 fC of kickback gives 2 mV
-Xdecouple_lo vth_lo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-Xdecouple_dn vdn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* nfet capacitors with their channel on the tap and vref, 0.9 V above, on the gate. vth_hi has none:
+* at 0.7 V only vdd could invert one, and a vdd step then reached vin through the string.
+Xdecouple_lo vth_lo vref vth_lo vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 pF, 1 fC of kickback gives 2 mV
+Xdecouple_dn vdn vref vdn vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Cw_vth_hi vth_hi vss 5f $ wire
 Cw_vth_lo vth_lo vss 5f $ wire
 Cw_vdn vdn vss 5f $ wire

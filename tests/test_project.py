@@ -62,7 +62,7 @@ class Benches(unittest.TestCase):
         rename = {"vss": "0", "isrc": "i_cmult_src", "isnk": "i_cmult_snk", "ref": "vth_lo"}
         inside = [card for card in cards(ROOT / "circuits/cmult.spice") if not card.startswith(".")]
         expected = sorted(" ".join(rename.get(word, word) for word in card.split()) for card in inside)
-        opened = {"xg": "x", "dn2s": "dn2", "dp2s": "dp2"}
+        opened = {"xgp": "xg", "frg": "fr", "fxg": "fx", "dn2s": "dn2", "dp2s": "dp2"}
         names = {card.split()[0] for card in inside}
         deck = [card for card in cards(ROOT / "benches/stability.sp") if card.split()[0] in names]
         found = sorted(" ".join(opened.get(word, word) for word in card.split()) for card in deck)
