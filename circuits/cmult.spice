@@ -32,7 +32,7 @@ xrz5 lz4 nc vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcc nc vref nc vss sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 pF in inversion, zero at 500 kHz
 
 * COMPENSATION
-xcx0 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Cx 4.6 pF in six fingers, channel on x so it stays in inversion from 0 V
+xcx0 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Cx 4.4 pF in six fingers, channel on x so it stays in inversion from 0 V
 xcx1 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcx2 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcx3 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -45,7 +45,7 @@ xcx5 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.
 * vref stays up in power-down, so these capacitors are in inversion from the first edge of en,
 * and vdd reaches none of them.
 xriso vref vcap vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm
-xcdec0 vss vcap vss vss sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 6 pF, twice Cx
+xcdec0 vss vcap vss vss sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 pF, so vcap moves with x by less than half at the crossover
 xcdec1 vss vcap vss vss sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcdec2 vss vcap vss vss sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcdec3 vss vcap vss vss sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

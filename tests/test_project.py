@@ -1,4 +1,5 @@
 """Checks of the project's own netlists, generated files, benches and planted faults."""
+import os
 import re
 import subprocess
 import sys
@@ -54,6 +55,30 @@ class Netlists(unittest.TestCase):
             script.write_text((ROOT / "circuits/out_mirror.py").read_text())
             subprocess.run([sys.executable, str(script)], check=True)
             self.assertEqual((Path(folder) / "out_mirror.spice").read_text(), (ROOT / "circuits/out_mirror.spice").read_text())
+
+
+class Capacitors(unittest.TestCase):
+    def test_cplaced_is_the_only_mim_and_holds_5_pf(self):
+        mims = [(path.stem, card) for path in sorted((ROOT / "circuits").glob("*.spice")) for card in cards(path)
+                if "sky130_fd_pr__cap_mim_m3_1" in card.split()]
+        self.assertEqual([cell for cell, _ in mims], ["cmult"])
+        words = mims[0][1].split()
+        self.assertEqual(words[1:3], ["vin", "x"])
+        size = dict(word.split("=") for word in words if "=" in word)
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+        deck = [".title mim", ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+        deck += [f".include {kit}/continuous/{name}.spice" for name in
+                 ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
+                  "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+        deck += [f".include {kit}/corners/tt.spice", f".include {kit}/rescap/res_typical__cap_typical.spice",
+                 "vp top 0 dc 0.5 ac 1", f"xc top 0 sky130_fd_pr__cap_mim_m3_1 w={size['w']} l={size['l']}",
+                 ".control", "set num_threads=1", "ac lin 1 1k 1k", "let c = -imag(i(vp))/(2*pi*1k)", "print c", ".endc", ".end"]
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "mim.sp").write_text("\n".join(deck) + "\n")
+            done = subprocess.run(["ngspice", "-b", "mim.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+        found = re.search(r"^c = (\S+)", done.stdout, re.M)
+        self.assertIsNotNone(found, done.stdout[-2000:] + done.stderr[-2000:])
+        self.assertAlmostEqual(abs(float(found.group(1))) * 1e12, 5.0, delta=0.15)
 
 
 class Benches(unittest.TestCase):
