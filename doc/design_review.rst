@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before design work against the specification alone, by working concrete
 cases through it. Seven faults (R1 to R7) were found in the plan and fixed there. A second reading
-of the plan gave five more cases (C1 to C5), which were checked against the circuit as built.
-The design has changed the plan in three places since, and those changes are listed at the end.
+of the plan gave five more cases (C1 to C5). The first build was then read block by block and its
+waveforms re-run, which gave ten cases (L1 to L10). The redesign of the multiplier that answers
+them was reviewed before it was built by one reviewer who had only the specification and the
+change; that review worked cases through the change with hand calculation, single-device runs of
+the kit's models and a linear model of the loop, and gave six faults (M1 to M6).
 
 Severity is *high* where the case breaks a binding row and *medium* where it eats most of a margin.
 "Exists" says whether the covering test or run is in the project now.
@@ -23,24 +26,24 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
      - Out2 standing current. The Out1 units' mismatch reaches Out2 times K; with 0.3 uA of
        standing current and small units, one sigma lengthens T(M=16) by about 10%.
      - high
-     - Standing current steps with the code. As built it is 1/M uA a unit (ceil(K/2) master
-       units share a fixed 0.5 uA fold current), so K times D stays below 1 uA and D stays four
-       times the signal at every code. 16 and 24 um2 units.
-     - osc, row period_ratio over ten seeds
+     - Standing current follows 1/M: M/2 masters share a fixed 0.75 uA fold current, so D is about 1.5/M
+       uA a unit. 16 and 24 um2 units.
+     - osc, row period_ratio over ten seeds; make mismatch (doc/mismatch.md)
      - yes
    * - R2
      - Gm short of plan: the pair at 1.5 uA a side gives a 20.2 mV reversal step at ff_hot.
      - high
-     - Pair at 3 uA a side. The reversal bench prints the loop's Gm beside the step.
+     - Pair at 6.25 uA a side (W/L 40/0.5), G about 130 uS at tt. The reversal bench prints G
+       beside the step.
      - reversal, row reversal_step
      - yes
    * - R3
      - No headroom for a PMOS input at 0.7 V at ss_cold (threshold near 1.17 V), and a follower
        with a dead zone.
      - high
-     - comparator_hi has an NMOS input; diode dumps replace the follower; cascode_ota_p is a
-       folded cascode whose output reaches 0.3 V.
-     - comparator and osc at ss_cold
+     - comparator_hi has an NMOS input; diode dumps replace the follower; cascode_ota_p is a folded
+       cascode whose output reaches 0.3 V.
+     - comparator and osc at ss_cold; make crossings
      - yes
    * - R4
      - Comparator delay taken at a step while the oscillator drives a ramp, so the model and the
@@ -59,11 +62,11 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
      - Gm loop unstable at high K: near crossover Cplaced is a short and M times Gm drives one
        node. A bench that holds vin with a voltage source hides it.
      - high
-     - Cx at x, and M times Gm held to 2:1 over all codes by the master ratio. The loop is
-       measured with vin on the ramp's current source and both comparators loading it, at
-       K = 1, 4, 8 and 15.
+     - Cx at x with a lag-lead at the pair input; G equal at every code. The loop is read by two
+       injections at the pair gate with vin on the ramp's current source and both comparators
+       loading it, at K = 1, 2, 4, 6, 8 and 15, at balance and under the ramp's current.
      - stability, row stability_gm_loop; osc transients
-     - yes (row open)
+     - yes
    * - R7
      - The ib pin keeps sinking 0.5 uA in power-down, and a pd bench reading only vdd and vref
        passes it.
@@ -74,40 +77,158 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
    * - C1
      - D is a 4% remainder of two larger currents, so ordinary mirror error doubles or removes it.
      - high
-     - Held for the plan. As built the fold current is 0.5 uA against 3 uA a side (17%), made of
-       repeated units of one bias reference, so a 1% error in the sinks moves D by 6%.
+     - The fold current is 0.75 uA against 6.25 uA a side (12%), made of repeated units of one bias
+       reference, so a 1% error in the sinks moves D by 8%.
      - osc mismatch run
      - yes
    * - C2
-     - The Out2 lag and Cx add series resistance that the step and period budgets leave out
-       (4 tau K/M on the period).
+     - The Out2 lag and Cx add series resistance that the step and period budgets leave out (4 tau
+       K/M on the period).
      - high
-     - Held for the plan. There is no deliberate Out2 lag in the build: Out2 is fed by the same
-       lines as Out1 through transmission gates whose pole is far above the loop. The Cx term
-       is in the step, measured between extrapolated settled ramps.
+     - Held for the plan. There is no deliberate Out2 lag. The Cx term is in the step. The reversal
+       bench measures the step at M = 2 and 16, at both reversals, between the ramp lines through
+       the points at 1/6 and 5/6 of each segment, and prints the peak excursion apart. The fixed
+       part of T that Cx and the comparator delay leave is trimmed by the Out1 width.
      - reversal, osc
      - yes
    * - C3
      - Out2 is enabled through a slow gate resistance just as the first ramp starts, so the first
        period is too short.
      - high
-     - Held for the plan. Out2 is enabled through the whole wake with the plates tied, and the
-       plates are released only after the wake delay. first_err is an absolute value.
+     - Out2 is enabled through the whole wake with the plates tied, and the plates are released
+       only after the wake delay. first_err is an absolute value.
      - osc, rows first_period_m2/m16
      - yes
    * - C4
      - At K = 15 the mirror poles fall at the Gm loop crossover, so 45 degrees cannot be reached.
      - high
-     - Held. Line followers drive both gate lines, and M times Gm is held within 2:1 over the
-       codes so the crossover does not move with K. The margin is still short of 45 degrees.
-     - stability, row stability_gm_loop
-     - yes (row open)
+     - Short masters at 2.3 and 4 times the units' current density, no master cascodes, narrow unit
+       cascodes, and the lag-lead, so the loop crosses over near 1.7 to 2 MHz with 53 deg or more
+       at every corner.
+     - stability, rows stability_gm_loop, stability_follower_n/p
+     - yes
    * - C5
      - No transistor run checks the period at K = 3 to 14, so wrong code wiring passes every row.
      - high
-     - A transistor run of the macro at K = 2, 3, 4, 7 and 8 against the ideal line is planned.
-     - codes bench
-     - no
+     - A transistor run of the macro at K = 1, 2, 3, 4, 7 and 8 against the line.
+     - codes bench, row code_linearity
+     - yes
+   * - L1
+     - The reversal step at M = 16 was 23.4 mV at tt and 26.5 mV at ff_hot; the bench measured only
+       M = 2.
+     - high
+     - The bench measures M = 2 and 16 at both reversals and the row takes the worst. The lag-lead
+       cuts the Cx term.
+     - reversal, row reversal_step
+     - yes
+   * - L2
+     - The ratio was 7.58 at tt, from 0.22 pF on vin, the step growing with the code and the
+       comparator overshoot.
+     - high
+     - Cv cut to 0.15 pF (narrow cascodes), the step's code term shrunk by the lag-lead, and the
+       fixed rest trimmed by Out1 = Out2/(1.10) per unit.
+     - osc prints Ceq, step and overshoot at M = 2 and 16; row period_ratio
+     - yes
+   * - L3
+     - At ff_hot, M = 2, x undershot 57% after a reversal while the AC bench, run at balance, read
+       26.6 deg.
+     - high
+     - The Gm loop is also read with +/- IB/M in x. x's excursion is an own row; with the lag-lead
+       it is a designed first-order move of 1/alpha times the settled one, with no ringing.
+     - stability; row x_overshoot (open, see doc/failures.md)
+     - yes
+   * - L4
+     - With ceil(K/2) masters, G at K = 2 was 1.5 times that at K = 1, and K = 2 was not swept.
+     - high
+     - M/2 masters at every code (a half master always on, half a master with k0), so G is equal at
+       every code; K = 2 and 6 join the sweep.
+     - stability
+     - yes
+   * - L5
+     - 14.3 pF of MIM where 5 pF is placed; 0.3 to 0.7 V nodes fit no inverted MOS capacitor; nfet
+       capacitors on fx and fr start in depletion.
+     - high
+     - Cplaced is the only MIM. Cx, the lag capacitor and the reference filter are nfets with their
+       channel on the node and vref (directly or behind 10 kohm) on the gate; fx takes an nfet
+       switched in with group 8; fr, within 0.4 V of vdd, takes a pfet in accumulation tied to vdd;
+       the OTA capacitors are gone; vth_hi has none.
+     - unit test on the MIM; moscaps bench, row moscap_range; osc with a 50 mV supply step, row
+       supply_step
+     - yes
+   * - L6
+     - The line followers are local loops whose stability only transients showed.
+     - high
+     - Two-injection loop gain at each follower gate, at K = 1 and 15.
+     - stability, rows stability_follower_n/p
+     - yes
+   * - L7
+     - Ten seeds spanned 7.39 to 7.87, sigma about 2%.
+     - high
+     - 200 seeds first: the first build gave sigma 1.83%, 70% of it from out_mirror's Out2/Out1
+       gain. NMOS units reshaped to 8/2 at the same area, PMOS units unchanged; the new run is in
+       doc/mismatch.md.
+     - make mismatch, doc/mismatch.md
+     - yes
+   * - L8
+     - The planted patch half_tail edited a comment to a wrong current.
+     - low
+     - The patch now drops twelve of 25 tail units and says 3.25 uA a side.
+     - reading
+     - yes
+   * - L9
+     - The overshoot share at M = 16 implied a shorter delay on the slow ramp than on the fast one.
+     - medium
+     - osc prints the overshoot at both thresholds and both codes (4.4 and 4.8 mV at M = 2, 0.5 and
+       1.3 mV at M = 16 at tt).
+     - osc figures
+     - yes
+   * - L10
+     - Each 10 fF of wire on vin costs about 0.1% of the ratio, and the schematic carried 50 fF.
+     - medium
+     - vin's route is kept short in the drawn core and the extracted figure is checked.
+     - extracted osc, row period_ratio on the drawn core
+     - no (layout in progress)
+   * - M1
+     - Cx and the lag capacitor on one weakly decoupled line let that line follow x, raising alpha
+       and cutting Cx at the crossover.
+     - high
+     - The lag capacitor and the reference filter return to vref; Cx returns to vcap (vref behind
+       10 kohm, 5 pF of decoupling). The loop is measured with every MOS capacitor in place.
+     - stability at three corners
+     - yes
+   * - M2
+     - PMOS masters pressed against vdd at K = 15 (71 mV at ff, 85 C, 1.98 V); uncascoded NMOS
+       masters at 1 V against units at 0.2 V.
+     - medium
+     - PMOS units back to 4/6, masters 2/3 at the unit's W/L: vdd - fr is 0.18 V at ff_hot and 0.27
+       V at tt. The NMOS master drain level moves D by about 15%, which sets only D and G.
+     - operating points at three corners; osc
+     - yes
+   * - M3
+     - A longer Out1 sets eps poorly across corners.
+     - medium
+     - eps set by Out1 width.
+     - osc at three corners (ratio 7.967 to 7.987)
+     - yes
+   * - M4
+     - The lag-lead makes vin's peak excursion after a reversal 28 to 34 mV while the settled step
+       is 9 to 16 mV.
+     - medium
+     - The row is the settled step, between fitted lines; the peak is printed apart (28 to 33 mV).
+     - reversal, row reversal_step
+     - yes
+   * - M5
+     - The code-switched fr capacitor returned to a 0 V line couples a vdd step into vin.
+     - medium
+     - fr takes a pfet in accumulation tied to vdd.
+     - osc supply step, row supply_step
+     - yes
+   * - M6
+     - An OTA capacitor on vcp is only 61% inverted at ff, 85 C.
+     - medium
+     - No OTA capacitors: the OTA tails run at 0.125 uA.
+     - stability, rows stability_cascode_n/p
+     - yes
 
 Changes to the plan
 -------------------
@@ -115,6 +236,14 @@ Changes to the plan
 * Out2 stays on during wake, with the plates tied, instead of being held off. With Out2 off the
   cascode OTAs ran to their rails and their recovery at ready upset the first ramps (see
   ``doc/failures.md``).
-* The standing current D follows 1/M through the number of master units instead of three steps of
-  the bleed current. The pair current is fixed.
-* Both gate lines are driven by source followers, with 0.5 pF on each master node.
+* The standing current D follows 1/M through M/2 master units sharing a fixed fold current,
+  instead of three steps of the bleed current.
+* Both gate lines are driven by source followers. The masters are short devices without cascodes,
+  enabled at their gates, and the master nodes carry only the small capacitors that the follower
+  loops need at K = 15.
+* The Gm loop is compensated by Cx at x together with a lag-lead network at the pair's input
+  (alpha 0.3, zero near 500 kHz), instead of a large Cx alone.
+* Cplaced is the only MIM. Every other capacitor is a MOS capacitor on a quiet line, and the pair
+  takes its reference through a filter.
+* Out1 is 10% narrower than an Out2 unit, so T is proportional to M with vin's capacitance and
+  the comparator delays included.

@@ -12,7 +12,7 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 
 **Line followers oscillated at K = 15.** From its operating point the whole multiplier went into a 1.7 MHz oscillation at K = 15, with the gate lines swinging by 1 V. K = 1 was stable. Cause: each master node and its line follower form a local loop. At K = 15 the PMOS line carries 24 units and the follower pole falls near the local crossover. A voltage injection at the follower gate gave no usable loop gain, because the master node has a high impedance, so each fix was checked by transients at K = 15, one started from the operating point and one from power-down. With 0.12 pF on each master node the loop oscillated from its operating point. With 0.3 pF it was stable there, but a start from power-down fell into a limit cycle that lasted through the whole M = 16 run of the osc bench (periods of 61.7 us, then 3.0 us). Fix: 0.5 pF on each master node, and a 6 us wake (1.2 pF timing capacitor) so that the multiplier settles with its plates tied before they are released. The osc bench then runs clean at M = 16 at every corner.
 
-**Gm loop margin (row stability_gm_loop, open).** The master-node capacitors that keep the line followers stable slow the mirrors. The attempts so far, all at tt on the schematic:
+**Gm loop margin of the first build (row stability_gm_loop).** The master-node capacitors that kept the line followers stable slowed the mirrors. The first build's attempts, all at tt on the schematic:
 
 | Attempt | Change | Worst margin | Reversal step | Note |
 |---|---|---|---|---|
@@ -20,11 +20,30 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 | 2 | 72 fF, 0.4 pF on the OTA outputs | 45.7 deg | not run | K = 15 oscillated in the transient |
 | 3 | 0.4 pF, Cx 6 pF | 42.9 deg | 20.1 mV | step over its limit |
 | 4 | 0.3 pF, pair at 3 uA a side | 42.8 deg | 17.2 mV | limit cycle after a start from power-down |
-| 5 | 0.5 pF (as built) | 33.0 deg | 17.0 mV | clean in every transient; 35.4 at ss_cold, 26.6 at ff_hot |
+| 5 | 0.5 pF (first build) | 33.0 deg | 17.0 mV | 35.4 at ss_cold, 26.6 at ff_hot |
 
-The loop crosses over near 2 MHz and the follower loops close near 4 to 5 MHz, so the margin is set by the ratio of the two. Raising it needs faster line drive at the same follower current, or a lower crossover without more Cx, which the reversal step does not allow.
+A two-injection loop gain at the follower gates later showed the cause: with 0.5 pF the follower loops had 21 to 25 deg at K = 15, and the Gm loop, measured through them, saw their slow closed-loop response. The 200-seed run of the first build (build/mismatch_first) had three seeds whose oscillator broke into a 4 MHz oscillation or lost an edge at M = 16, and the crossings run found x oscillating at 1.4 MHz after wake at ss with low passives.
 
-**Cascode loops at K = 1.** With only group 1 enabled, the OTA output line was light and the cascode loops crossed over at 13 to 16 MHz, near the drain-node pole, with 3 and 31 degrees of margin. Fix: 0.4 pF on each OTA output. Both loops now cross over near 1 to 2 MHz with at least 79 degrees of margin.
+**Why the mirror was slow.** Three causes, each found by reading transfer functions node by node. (1) The master nodes carried 0.5 pF MIM. (2) At K = 15 every master and unit carries about 70 nA in a 16 to 24 um2 device, and the kit's charge partition gives such a device a drain-current lag with a zero near 17 MHz (Cdg of about 18 fF against a gm of 2 uS), so the masters themselves added 30 deg at 10 MHz to the follower loops. (3) The masters were cascoded by devices at the same 70 nA, whose source poles and the shared OTA-driven gate line vcn added more. Fix: masters without cascodes, at L = 1 (NMOS) and L = 3 with W = 2 (PMOS), so their current density is 2.3 and 4 times the units'; narrow unit cascodes; code-switched or accumulation capacitors of 0.1 to 0.3 pF on the master nodes only where the follower loops need them.
+
+**Pair gate pole behind the lag network.** With the lag-lead network in front of the pair, the 20/1 and 30/1 PMOS pairs (0.15 to 0.2 pF of gate) made a pole near 5 MHz with the network's 0.2 Mohm, and the Gm loop lost 20 deg at 2 MHz. Fix: a 40/0.5 pair (0.1 pF), with the network's resistors sized for a gate pole above 10 MHz.
+
+**Reversal step at M = 16 and the new compensation (rows reversal_step, x_overshoot).** The code-dependent part of the series resistance, (K/M)·Cx/(G·Cplaced), is fixed by the crossover alone, 2·IB·(K/M)/(Cplaced·wc), and the slow K = 15 mirror holds the crossover near 2 MHz, which alone gives 13 mV at M = 16. Attempts, schematic:
+
+| Attempt | Change | Worst Gm margin | Step at M = 16, tt / ff_hot | x overshoot, tt |
+|---|---|---|---|---|
+| 1 | first build, Cx 6 pF MIM | 26.6 deg (ff_hot) | 23.4 / 26.5 mV | 51% (ringing) |
+| 2 | Out1 lag at its cascode source to cancel the Cx term | no change | 24.7 mV at tt | not run |
+| 3 | plain Cx 6.6 pF on the new mirror, pair 6.25 uA a side | 7.5 deg (tt, K = 15, down-ramp) | 19.6 / 19.6 mV | 14% |
+| 4 | lag-lead at the pair input, alpha 0.3, Cx 4.4 pF (as built) | 53.0 deg (ss_cold) | 15.4 / 17.6 mV | 172 to 225% |
+
+Attempt 2 failed because the OTA-driven cascode gate vcn moves with Out2's current and holds Out1's cascode source still, so the capacitor there carries no current. Attempt 4 meets the step and the margin, and by its nature makes x's first excursion after a reversal 1/alpha times its settled move: x moves 17 mV in 0.1 us and settles to 7.5 mV in 0.3 us, with no ringing, and vin keeps its direction. Analysis: the overshoot row needs alpha above 0.8, which gives back most of the step, and attempt 3 shows that the plain compensation cannot hold the margin and the step together. Row x_overshoot stays open with these figures.
+
+**Supply coupling through the pair's reference (own row supply_step).** The new design first moved vin by 4.8 to 4.9 mV for a 50 mV vdd step at M = 16. AC runs from vdd, with one block at a time moved to a quiet supply, found comparator_lo: its PMOS input on vth_lo couples the step into the tap, and vth_lo was the pair's reference, so x and vin followed it. Fix: the pair takes vth_lo through 0.5 Mohm and 2 pF. The code-switched master capacitor on fr, returned to the 0 V decoder line, added most of the rest; it became a pfet in accumulation tied to vdd. A vdd-gated MOS capacitor on vth_hi brought the figure back to 3.9 mV through the ladder string, and was removed. Figures now 0.47, 3.70 and 0.67 mV at tt, ss_cold and ff_hot.
+
+**Period ratio terms.** Measured on the new schematic before trimming: T = 7.70 us·M + 0.77 us at tt, where the fixed 0.77 us is Cv/Cplaced (0.15 pF on vin), four comparator delays on the ramp and the Cx part of the step. Fix: Out1 units narrower than the Out2 units (7.27 and 3.64 um against 8 and 4), so Out2/Out1 = K(1 + 0.10). Ratio 7.987, 7.983 and 7.967 at tt, ss_cold and ff_hot.
+
+**Cascode loops at K = 1.** With only group 1 enabled, the OTA output line was light and the cascode loops crossed over at 13 to 16 MHz, near the drain-node pole, with 3 and 31 degrees of margin. The first fix was 0.4 pF MIM on each OTA output. The MIM had to go, and no MOS capacitor is inverted at vcn or vcp (each sits about a threshold from its rail), so the OTA tails now run at 0.125 uA from four bias units in series. The loops cross over at 1.7 to 4 MHz with 56 to 82 deg and the outputs carry only wiring.
 
 **PMOS leakage in power-down.** An off pfet_01v8 at l = 0.15 leaks about 57 nA/um at ff, 85 C, against 2 pA/um at l = 0.25 and 2.4 pA/um at l = 0.35. The first logic in the multiplier, the comparators and the bias used l = 0.15. Fix: every pfet that can stand off across the supply is at l = 0.25 or longer (0.35 in the multiplier and bias).
 
@@ -56,4 +75,4 @@ The loop crosses over near 2 MHz and the follower loops close near 4 to 5 MHz, s
 
 ## Whole macro
 
-**Period ratio low (row period_ratio, open).** T(M=16)/T(M=2) is 7.58 at tt and 7.39 to 7.87 over the ten seeds, two of them under 7.52. The codes bench shows the same trend: the period falls short of M times half the M = 2 period by 2.3% at M = 4 and 4.3% at M = 8. Cause: the reversal step grows with M, because the Cx term of the series resistance is Cx (1 - 1/M) / (Cplaced M Gm) and M Gm is held constant, while the comparator overshoot only lengthens the short periods. The next step is a smaller Cx with faster line drive, which the Gm loop margin also needs.
+**Period ratio low in the first build (row period_ratio).** T(M=16)/T(M=2) is 7.58 at tt and 7.39 to 7.87 over the ten seeds, two of them under 7.52. The codes bench shows the same trend: the period falls short of M times half the M = 2 period by 2.3% at M = 4 and 4.3% at M = 8. Cause: the reversal step grows with M, because the Cx term of the series resistance is Cx (1 - 1/M) / (Cplaced M Gm) and M Gm is held constant, while the comparator overshoot and the 0.22 pF on vin only lengthen the short periods. The 200-seed run of the first build (make mismatch, 200 seeds at tt) gave a mean of 7.619 with a sigma of 1.83%, 37 seeds under 7.52 and three that did not oscillate as measured. Fix: the new multiplier and the Out1 trim under "Period ratio terms" above.
