@@ -4,22 +4,29 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gatmo.toml
 BENCHES := osc zin reversal comparator stability startup pd tempco codes ramp
 
-.PHONY: all test unit signoff clean netlists mismatch crossings $(BENCHES)
+.PHONY: all test unit signoff clean netlists layout mismatch crossings $(BENCHES)
 
 all: osc
 
 # One bench at tt, nominal devices, with its figures printed
-$(BENCHES):
+$(BENCHES): layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0 --out build/sim/$@
 
 # Period ratio over 200 fixed seeds at tt, outside CI; writes doc/mismatch.md
-mismatch:
+mismatch: layout
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 200 -j 6 --out build/mismatch
 	python3 benches/mismatch.py build/mismatch > doc/mismatch.md
 
 # Each block's shortest bench and start16 at the crossings in benches/crossings.toml, outside CI
-crossings:
+crossings: layout
 	python3 benches/crossings.py --signoff $(SIGNOFF) -j 3
+
+# cmult drawn by layout/cmult.tcl on the kit's device generators
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/cmult.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cmult.tcl </dev/null >build/gds/cmult.log 2>&1
+	test -s build/gds/cmult.gds || (tail -20 build/gds/cmult.log; false)
 
 netlists:
 	python3 circuits/out_mirror.py
@@ -27,9 +34,10 @@ netlists:
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff:
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	$(SIGNOFF) run signoff/cmult.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit signoff

@@ -86,8 +86,6 @@ xpdx x onb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 xpdv vin onb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtien x readyb vin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtiep x ready vin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_x x 0 100f
-cw_vin vin 0 50f
 
 * LOOP BREAKS
 * The pair gate and the follower gates face high impedances on both sides, so each of those loops

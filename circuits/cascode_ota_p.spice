@@ -14,7 +14,6 @@ xnb out da vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 xvpcb vpc isrc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA into the cascode bias diode
 xvpcd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode puts vpc near vdd-1.2 V
 xclamp out on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascodes off in power-down
-cw_out out vss 20f $ wire
 
 * DRAIN REFERENCE
 xr1 vdd vr1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 150 kohm at 1 uA holds the PMOS units at 0.15 V Vsd

@@ -75,7 +75,4 @@ xpdx x onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xpdv vin onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ top plate to vss in power-down
 xtien x readyb vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plates tied until ready
 xtiep x ready vin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-cw_x x vss 100f $ wire and the bottom-plate parasitic of Cplaced
-cw_vin vin vss 50f $ wire
 .ends cmult

@@ -79,7 +79,4 @@ xcgclamp vcg onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xflipd fxd fxd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small diode, fast flip for the NMOS half
 xflipo fx fxd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy into the NMOS master
 xflipclamp fxd on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-down clamp
-
-cw_dxs dxs vss 3f $ wire
-cw_drs drs vss 3f $ wire
 .ends gm_core
