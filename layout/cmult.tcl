@@ -9,7 +9,7 @@ set GAP 0.35 ;# diffusion gap between devices
 set XZ 73.6 ;# left edge of the riser zone beside Cplaced, whose risers keep 1.34 um from capm
 set XC 81.7 ;# left edge of the Cplaced bottom plate
 set RES {w 0.35 long 50 mid 40 short 10} ;# res_high_po units
-set MIM {w 50 l 50}
+set MIM {w 50 l 50 ccov +10}
 
 # UNITS
 proc um {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
@@ -377,7 +377,7 @@ set t1 [row nua 0 $y0 {
     {xn22 n 8 2 1 dn2 gn2 vss}
     {xn35 n 8 2 1 dn2 gn3 vss}
     {xn11 n 8 2 1 dn2 gn1 vss}
-    {xo1n n 7.48 2 1 o1nd gn vss}
+    {xo1n n 7.58 2 1 o1nd gn vss}
     {xn36 n 8 2 1 dn2 gn3 vss}
     {xn23 n 8 2 1 dn2 gn2 vss}
     {xn37 n 8 2 1 dn2 gn3 vss}
@@ -497,7 +497,7 @@ set y [row pub 0 $y {
     {xp22 p 4 6 1 dp2 gp2 vdd}
     {xp35 p 4 6 1 dp2 gp3 vdd}
     {xp11 p 4 6 1 dp2 gp1 vdd}
-    {xo1p p 3.74 6 1 o1pd gp vdd}
+    {xo1p p 3.69 6 1 o1pd gp vdd}
     {xp36 p 4 6 1 dp2 gp3 vdd}
     {xp23 p 4 6 1 dp2 gp2 vdd}
     {xp37 p 4 6 1 dp2 gp3 vdd}
@@ -508,7 +508,7 @@ set y [row pmisc 0 $y {
     {xpbclamp p 0.42 0.35 1 isnk on vdd}
     {xflip p 2 1 2 {fxd fx} fxd vdd}
     {xflipclamp p 0.42 0.35 1 fxd on vdd}
-    {xotantail p 2 2 4 {vdd - ntail} isnk -}
+    {xotantail p 2 2 6 {vdd - - ntail} isnk -}
     {xotanpair p 4 1 2 {nd1 vcn} {vdn dn2} ntail}
     {xotapsrc p 2 2 2 {fa fb} isnk vdd}
     {xca p 2 0.5 1 da vpc fa}
