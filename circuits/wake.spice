@@ -7,7 +7,7 @@ Xclamp ibias onb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 p
 * TIMING CAPACITOR
 Xprecharge ramp on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ every pfet at l=0.35 for leakage
 Xdischarge ramp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy, 0.25 uA
-Xcapacitor vss ramp vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.2 pF in inversion: about 6 us, so the multiplier settles with its plates tied
+Xcapacitor vss ramp vss vss sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 pF in inversion: about 9 us, so the multiplier settles with its plates tied in every seed
 
 * SCHMITT TRIGGER
 Xschmitt_p1 schmitt_p ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, the input falls at 0.6 V/us

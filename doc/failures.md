@@ -43,6 +43,8 @@ Attempt 2 failed because the OTA-driven cascode gate vcn moves with Out2's curre
 
 **Period ratio terms.** Measured on the new schematic before trimming: T = 7.70 us·M + 0.77 us at tt, where the fixed 0.77 us is Cv/Cplaced (0.15 pF on vin), four comparator delays on the ramp and the Cx part of the step. Fix: Out1 units narrower than the Out2 units. At 7.27 and 3.64 um (eps 0.10) the schematic gave 7.987, 7.983 and 7.967, but the drawn core adds 0.23 pF of wiring between the plates, in parallel with Cplaced, and T(M=2) came to 17.62 us at tt, over the 17.6 us of row period_m2_typical. comparator_lo's tail and load were doubled (62 to 68 ns on the 50 mV/us ramp instead of 94 ns) and eps set to 0.07 (7.48 and 3.74 um). Extracted: T(M=2) 17.33 us and ratio 7.927 at tt, 7.921 at ss_cold, 7.894 at ff_hot. Doubling comparator_hi's tail as well left its 0.7 V input pair without tail headroom at ss_cold (0.23 us at a 20 mV step), so it was kept as it was.
 
+**Start-up in one seed of ten (row period_ratio).** Seed 10 of the CI run gave T(M=2) of 4 us and a ratio of 30.7. During wake, x starts far below the reference, the pair steers more than the 0.75 uA fold margin to the X side, and the NMOS half's fold current falls to zero, so fx and gn sit at 0 V and only the PMOS half lifts the tied plates. In that seed x reached the reference about 5 us after en, later than the 6 us wake released the plates. Fix: the wake capacitor at 2 pF (about 9 us). The same seed then runs at 7.87. The starving of the NMOS half on a large step is unchanged and is covered by the wake delay only.
+
 **Cascode loops at K = 1.** With only group 1 enabled, the OTA output line was light and the cascode loops crossed over at 13 to 16 MHz, near the drain-node pole, with 3 and 31 degrees of margin. The first fix was 0.4 pF MIM on each OTA output. The MIM had to go, and no MOS capacitor is inverted at vcn or vcp (each sits about a threshold from its rail), so the OTA tails now run at 0.125 uA from four bias units in series. The loops cross over at 1.7 to 4 MHz with 56 to 82 deg and the outputs carry only wiring.
 
 **PMOS leakage in power-down.** An off pfet_01v8 at l = 0.15 leaks about 57 nA/um at ff, 85 C, against 2 pA/um at l = 0.25 and 2.4 pA/um at l = 0.35. The first logic in the multiplier, the comparators and the bias used l = 0.15. Fix: every pfet that can stand off across the supply is at l = 0.25 or longer (0.35 in the multiplier and bias).
