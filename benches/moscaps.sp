@@ -21,7 +21,7 @@ vfr fr 0 dc {vr_fr} ac 1
 vcp cv 0 dc {vref} ac 1
 
 * CAPACITORS
-xcx xn vr xn 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx xn vr xn 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcc nc vr nc 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcrf rq vr rq 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcdec 0 cv 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

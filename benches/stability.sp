@@ -57,12 +57,12 @@ xrz3 lz2 lz3 0 sky130_fd_pr__res_high_po w=0.35 l=50
 xrz4 lz3 lz4 0 sky130_fd_pr__res_high_po w=0.35 l=50
 xrz5 lz4 nc 0 sky130_fd_pr__res_high_po w=0.35 l=50
 xcc nc vref nc 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx0 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx1 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx2 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx3 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx4 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx5 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx0 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx1 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx2 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx3 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx4 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx5 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xriso vref vcap 0 sky130_fd_pr__res_high_po w=0.35 l=10
 xcdec0 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcdec1 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

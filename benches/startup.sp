@@ -59,7 +59,7 @@ Vm_wake i_wake wake_in 0
 
 .control
 save v(en) v(ready) v(vth_lo) v(vth_hi) v(vdn) v(vdd) i(vm_cmp_lo) i(vm_ramp_snk) i(vm_cmult_snk) i(vm_cmp_hi) i(vm_ramp_src) i(vm_cmult_src) i(vm_wake)
-tran 2n 8u
+tran 2n 14u
 
 * ENABLE AND READY EDGES
 let half = v(vdd)[0] / 2

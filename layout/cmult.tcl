@@ -377,7 +377,7 @@ set t1 [row nua 0 $y0 {
     {xn22 n 8 2 1 dn2 gn2 vss}
     {xn35 n 8 2 1 dn2 gn3 vss}
     {xn11 n 8 2 1 dn2 gn1 vss}
-    {xo1n n 7.58 2 1 o1nd gn vss}
+    {xo1n n 7.5 2 1 o1nd gn vss}
     {xn36 n 8 2 1 dn2 gn3 vss}
     {xn23 n 8 2 1 dn2 gn2 vss}
     {xn37 n 8 2 1 dn2 gn3 vss}
@@ -407,7 +407,8 @@ set t2 [row nub 56.5 $y0 {
 set y1 [expr {max($t1, $t2, $t3) + 0.3}]
 set t2 [row fold 53.5 $y1 {
     {xnref n 1 2 2 isrc isrc vss}
-    {xs n 1 2 28 {dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs dxs} isrc vss}
+    {xs n 1 2 34 {dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs} isrc vss}
+    {xbx n 1 2 3 fx isrc vss}
     {xcgx n 2 0.5 1 fxd vcg dxs}
     {xcgr n 2 0.5 1 fr vcg drs}
     {xcg n 1 2 2 {vcg vss} {vcg vcgm} vcgm}
@@ -497,7 +498,7 @@ set y [row pub 0 $y {
     {xp22 p 4 6 1 dp2 gp2 vdd}
     {xp35 p 4 6 1 dp2 gp3 vdd}
     {xp11 p 4 6 1 dp2 gp1 vdd}
-    {xo1p p 3.69 6 1 o1pd gp vdd}
+    {xo1p p 3.65 6 1 o1pd gp vdd}
     {xp36 p 4 6 1 dp2 gp3 vdd}
     {xp23 p 4 6 1 dp2 gp2 vdd}
     {xp37 p 4 6 1 dp2 gp3 vdd}
@@ -516,6 +517,7 @@ set y [row pmisc 0 $y {
     {xvpcd p 0.42 4 1 vpc vpc vdd}
     {xotapclamp p 0.42 0.35 1 vcp on vdd}
     {xpref p 2 2 2 isnk isnk vdd}
+    {xbr p 2 2 3 fr isnk vdd}
 } vdd $XZ]
 set y [row ptail 0 $y {
     {xt p 2 2 25 tail isnk vdd}
@@ -546,12 +548,12 @@ set y [row capb $XZ $y {
 } vss 136.5]
 set y [row capa $XZ $y {
     {gap 8.4}
-    {xcx0 n 10 8 1 x vcap x}
-    {xcx1 n 10 8 1 x vcap x}
-    {xcx2 n 10 8 1 x vcap x}
-    {xcx3 n 10 8 1 x vcap x}
-    {xcx4 n 10 8 1 x vcap x}
-    {xcx5 n 10 8 1 x vcap x}
+    {xcx0 n 10 9.5 1 x vcap x}
+    {xcx1 n 10 9.5 1 x vcap x}
+    {xcx2 n 10 9.5 1 x vcap x}
+    {xcx3 n 10 9.5 1 x vcap x}
+    {xcx4 n 10 9.5 1 x vcap x}
+    {xcx5 n 10 9.5 1 x vcap x}
 } vss 136.5]
 set ytop [expr {max($ytop, $y)}]
 

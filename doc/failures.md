@@ -39,11 +39,11 @@ A two-injection loop gain at the follower gates later showed the cause: with 0.5
 
 Attempt 2 failed because the OTA-driven cascode gate vcn moves with Out2's current and holds Out1's cascode source still, so the capacitor there carries no current. Attempt 4 meets the step and the margin, and by its nature makes x's first excursion after a reversal 1/alpha times its settled move: x moves 17 mV in 0.1 us and settles to 7.5 mV in 0.3 us, with no ringing, and vin keeps its direction. Analysis: the overshoot row needs alpha above 0.8, which gives back most of the step, and attempt 3 shows that the plain compensation cannot hold the margin and the step together. Row x_overshoot stays open with these figures.
 
-**Supply coupling through the pair's reference (own row supply_step).** The new design first moved vin by 4.8 to 4.9 mV for a 50 mV vdd step at M = 16. AC runs from vdd, with one block at a time moved to a quiet supply, found comparator_lo: its PMOS input on vth_lo couples the step into the tap, and vth_lo was the pair's reference, so x and vin followed it. Fix: the pair takes vth_lo through 0.5 Mohm and 2 pF. The code-switched master capacitor on fr, returned to the 0 V decoder line, added most of the rest; it became a pfet in accumulation tied to vdd. A vdd-gated MOS capacitor on vth_hi brought the figure back to 3.9 mV through the ladder string, and was removed. Figures then 0.47, 3.70 and 0.67 mV at tt, ss_cold and ff_hot on the schematic. On the extracted core they are 0.87, 5.8 and 0.59 mV: without the wire estimates x and the master nodes move faster, and at ss_cold the PMOS half (gp, dp2, vcp) and the NMOS half (fx, gn, dn2, vcn) settle at different speeds after the step, so x dips 3.5 mV for 0.2 us. Runs on the extracted netlist at ss_cold with the flip mirror four times wider, a lower fold-cascode bias and a pair twice as wide each left the figure between 5.9 and 6.9 mV. Row supply_step stays open at ss_cold with these three attempts (schematic before the reference filter, 4.8 mV at tt; schematic with it, 3.7 mV; extracted, 5.8 mV).
+**Supply coupling through the pair's reference (own row supply_step).** The new design first moved vin by 4.8 to 4.9 mV for a 50 mV vdd step at M = 16. AC runs from vdd, with one block at a time moved to a quiet supply, found comparator_lo: its PMOS input on vth_lo couples the step into the tap, and vth_lo was the pair's reference, so x and vin followed it. Fix: the pair takes vth_lo through 0.5 Mohm and 2 pF. The code-switched master capacitor on fr, returned to the 0 V decoder line, added most of the rest; it became a pfet in accumulation tied to vdd. A vdd-gated MOS capacitor on vth_hi brought the figure back to 3.9 mV through the ladder string, and was removed. Figures then 0.47, 3.70 and 0.67 mV at tt, ss_cold and ff_hot on the schematic. On the extracted core they are 0.87, 5.8 and 0.59 mV: without the wire estimates x and the master nodes move faster, and at ss_cold the PMOS half (gp, dp2, vcp) and the NMOS half (fx, gn, dn2, vcn) settle at different speeds after the step, so x dips 3.5 mV for 0.2 us. Runs on the extracted netlist at ss_cold with the flip mirror four times wider, a lower fold-cascode bias and a pair twice as wide each left the figure between 5.9 and 6.9 mV. The fold bypass added later (below) raised the figures to 3.0, 7.0 and 1.0 mV. Row supply_step stays open with these three attempts (schematic before the reference filter, 4.8 mV at tt; schematic with it, 3.7 mV at ss_cold; extracted, 5.8 mV, then 7.0 mV with the bypass).
 
 **Period ratio terms.** Measured on the new schematic before trimming: T = 7.70 us·M + 0.77 us at tt, where the fixed 0.77 us is Cv/Cplaced (0.15 pF on vin), four comparator delays on the ramp and the Cx part of the step. Fix: Out1 units narrower than the Out2 units. At 7.27 and 3.64 um (eps 0.10) the schematic gave 7.987, 7.983 and 7.967, but the drawn core adds 0.23 pF of wiring between the plates, in parallel with Cplaced, and T(M=2) came to 17.62 us at tt, over the 17.6 us of row period_m2_typical. comparator_lo's tail and load were doubled (62 to 68 ns on the 50 mV/us ramp instead of 94 ns) and eps set to 0.07 (7.48 and 3.74 um). Extracted: T(M=2) 17.33 us and ratio 7.927 at tt, 7.921 at ss_cold, 7.894 at ff_hot. Doubling comparator_hi's tail as well left its 0.7 V input pair without tail headroom at ss_cold (0.23 us at a 20 mV step), so it was kept as it was.
 
-**Start-up in one seed of ten (row period_ratio).** Seed 10 of the CI run gave T(M=2) of 4 us and a ratio of 30.7. During wake, x starts far below the reference, the pair steers more than the 0.75 uA fold margin to the X side, and the NMOS half's fold current falls to zero, so fx and gn sit at 0 V and only the PMOS half lifts the tied plates. In that seed x reached the reference about 5 us after en, later than the 6 us wake released the plates. Fix: the wake capacitor at 2 pF (about 9 us). The same seed then runs at 7.87. The starving of the NMOS half on a large step is unchanged and is covered by the wake delay only.
+**Start-up in one seed of ten (row period_ratio).** Seed 10 of the CI run gave T(M=2) of 4 us and a ratio of 30.7. During wake, x starts far below the reference, the pair steers more than the 0.75 uA fold margin to the X side, and the NMOS half's fold current falls to zero, so fx and gn sit at 0 V and only the PMOS half lifts the tied plates. In that seed x reached the reference about 5 us after en, later than the 6 us wake released the plates. Fix: the wake capacitor at 2 pF (about 9 us). The same seed then runs at 7.87. The next CI run showed the same seed failing again in the sign-off tool's ngspice mode (ratio 12.7): x's excursion after each reversal at M = 2 drew more than the 0.75 uA fold margin from one side and cut that half off. Fix: the fold carries 2.25 uA, and three fixed units at each master node take 1.5 uA back, so the masters still share 0.75 uA while a reversal has three times the margin. That seed then runs at 8.04. The extra load on the master nodes cost 6 deg of Gm loop margin at ss_cold, K = 15, which Cx at 5.2 pF (from 4.4) gave back, and the comparator-lo change, the bypass and Cx together bring the supply current at M = 16 to 74.1 uA at tt.
 
 **Cascode loops at K = 1.** With only group 1 enabled, the OTA output line was light and the cascode loops crossed over at 13 to 16 MHz, near the drain-node pole, with 3 and 31 degrees of margin. The first fix was 0.4 pF MIM on each OTA output. The MIM had to go, and no MOS capacitor is inverted at vcn or vcp (each sits about a threshold from its rail), so the OTA tails now run at 0.125 uA from four bias units in series. The loops cross over at 1.7 to 4 MHz with 56 to 82 deg and the outputs carry only wiring.
 
