@@ -14,7 +14,8 @@ $(BENCHES): layout
 
 # Period ratio over 200 fixed seeds at tt, outside CI; writes doc/mismatch.md
 mismatch: layout
-	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 200 -j 6 --out build/mismatch
+	# signoff sim exits 1 when a seed misses a row; mismatch.py reads every run and fails on a void one
+	-$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 200 -j 6 --out build/mismatch
 	python3 benches/mismatch.py build/mismatch > doc/mismatch.md
 
 # Each block's shortest bench and start16 at the crossings in benches/crossings.toml, outside CI

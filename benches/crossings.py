@@ -18,6 +18,7 @@ FOLDER = "build/crossings"
 DOCUMENT = "doc/crossings.md"
 
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*) = (.*)$")  # print and echo lines, not the padded meas ones
+PLOT = re.compile(r"^(const|[a-z]+\d+)\.")  # ngspice names a vector of another plot as const.x or tran2.x
 FAULT = re.compile(r"^(\w+) (\S+): (.*; see \S+)$")  # a void run in the output of signoff sim
 
 
@@ -43,7 +44,8 @@ def read_config(path, top=True):
         inner = read_config(name, top=False)
         rows += inner.rows
         decks |= inner.decks
-    decks |= {bench["name"]: bench["deck"] for bench in data.get("bench", []) if "deck" in bench}
+    # A command bench (no deck) is listed with None: its run log alone shows what it printed.
+    decks |= {bench["name"]: bench.get("deck") for bench in data.get("bench", [])}
     # Corners of an included file are CI's and are not crossings.
     return Config(corners if top else [], rows, decks)
 
@@ -84,7 +86,7 @@ def read_log(log, bench):
             return Run(failure=f"unparsed line '{text}'")
         if not math.isfinite(value):
             return Run(failure=f"non-finite value in '{text}'")
-        run.values.setdefault(match.group(1), []).append(value)
+        run.values.setdefault(PLOT.sub("", match.group(1)), []).append(value)
     if not analysed:
         return Run(failure="ngspice ran no analysis")
     return run
@@ -151,7 +153,7 @@ def report(runs, config, pending, command, netlists, notes=()):
         for row in config.rows:
             if row["figure"].startswith(bench + "."):
                 rows.setdefault(row["figure"].split(".", 1)[1], []).append(row)
-        printed = printed_names((ROOT / config.decks[bench]).read_text()) if bench in config.decks else []
+        printed = printed_names((ROOT / config.decks[bench]).read_text()) if config.decks.get(bench) else []
         names = list(dict.fromkeys([*printed, *(name for run in by_crossing.values() if not run.failure for name in run.values), *rows]))
 
         lines = [f"## {bench}", "", "| Figure | Limit | " + " | ".join(crossings) + " |", "|---|---|" + "---|" * len(crossings)]
@@ -209,11 +211,14 @@ def report(runs, config, pending, command, netlists, notes=()):
 
 
 def netlists_used(folder):
-    table = Path(folder) / "spec/values.csv"
-    if not table.is_file():
-        return set()
-    lines = table.read_text().splitlines()[1:]
-    return {line.rsplit(",", 1)[1] for line in lines if "," in line}
+    """How the project's blocks were netlisted: a drawn block's netlist is extracted, the rest are schematics."""
+    used = set()
+    for netlist in sorted((Path(folder) / "netlists").glob("*.spice")):
+        cell = netlist.name.split(".")[0]
+        if cell.startswith("sky130_"):
+            continue
+        used.add("schematic" if netlist.name.endswith(".schematic.spice") else f"extracted {cell}")
+    return used
 
 
 def main(argv):

@@ -22,12 +22,12 @@ cload clk_buf 0 20f
 .option method=gear
 .control
 set temp = -40
-tran 20n 160u 0 20n
+tran 20n 220u 0 20n
 meas tran ta when v(clk_out)=0.9 rise=2
 meas tran tb when v(clk_out)=0.9 rise=3
 let cold_us = (tb - ta)*1e6
 set temp = 85
-tran 20n 160u 0 20n
+tran 20n 220u 0 20n
 meas tran tc when v(clk_out)=0.9 rise=2
 meas tran td when v(clk_out)=0.9 rise=3
 let hot_us = (td - tc)*1e6

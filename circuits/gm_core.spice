@@ -83,13 +83,11 @@ xcgclamp vcg onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * FOLD BYPASS
 * The fold carries 2.25 uA, so that the pair's differential current after a reversal cannot cut off
-* either half; fixed units take 1.5 uA of it back at the master nodes and leave 0.75 uA to the masters.
-xbx0 fx isrc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three NMOS units from fx
-xbx1 fx isrc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbx2 fx isrc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbr0 fr isnk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three PMOS units into fr
-xbr1 fr isnk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbr2 fr isnk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* either half. One fixed unit takes 0.5 uA of it back at each master node and leaves 1.75 uA to the
+* masters: their quiescent current is the small remainder of 8.5 uA of sinks less 6.25 uA of pair
+* current, whose mismatch is about 0.4 uA (1 sigma), and at 0.75 uA one seed in fifteen lost a half.
+xbx0 fx isrc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one NMOS unit from fx
+xbr0 fr isnk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one PMOS unit into fr
 
 * FLIP
 xflipd fxd fxd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small diode, fast flip for the NMOS half

@@ -22,7 +22,7 @@ UNIT_NOTE = {"n": "16 um2 unit, 2.3% current sigma at the K = 15 current",
              "p": "24 um2 unit, 2.2% current sigma at the K = 15 current"}
 MASTER_NOTE = {"n": "short master at 2.3 times the unit's current density, so its drain-current lag stays above the line pole",
                "p": "short master at 4 times the unit's current density, and the unit's W/L, so gp leaves fr 0.18 V below vdd at ff_hot"}
-W1 = {"n": 7.5, "p": 3.65}  # Out1 narrower: Out2/Out1 = K(1 + eps), eps 0.07 on average, split so that Out2 carries little net standing current
+W1 = {"n": 7.64, "p": 3.65}  # Out1 narrower: Out2/Out1 = K(1 + eps), eps about 0.06 on average, split so that the two halves of Out2 carry equal standing current at K = 15 (no DC current into vin)
 # M/2 masters at every code: a half master always on, half a master with k0 and 1, 2 and 4 with k1 to k3,
 # so D = I_fold/(M/2) and G = M*Gm/(M/2) is the same at every code
 MASTERS = [("", 0.5), ("e0", 0.5), ("e1", 1), ("e2", 1), ("e2", 1), ("e3", 1), ("e3", 1), ("e3", 1), ("e3", 1)]

@@ -26,8 +26,11 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
      - Out2 standing current. The Out1 units' mismatch reaches Out2 times K; with 0.3 uA of
        standing current and small units, one sigma lengthens T(M=16) by about 10%.
      - high
-     - Standing current follows 1/M: M/2 masters share a fixed 0.75 uA fold current, so D is about 1.5/M
-       uA a unit. 16 and 24 um2 units.
+     - Standing current follows 1/M: M/2 masters share a fixed master current (0.75 uA in the
+       first build, 1.75 uA since the mismatch run of the drawn core), so a unit carries about
+       2/M uA, and Out2 about 1.9 uA a side at K = 15. 16 and 24 um2 units. The case is still
+       open on the drawn core. The DC current into vin has a sigma of about 0.16·IB at M = 16,
+       and the 200-seed run has seeds outside the limits (doc/mismatch.md, doc/failures.md).
      - osc, row period_ratio over ten seeds; make mismatch (doc/mismatch.md)
      - yes
    * - R2
@@ -77,9 +80,11 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
    * - C1
      - D is a 4% remainder of two larger currents, so ordinary mirror error doubles or removes it.
      - high
-     - The fold current is 0.75 uA against 6.25 uA a side (12%), made of repeated units of one bias
-       reference, so a 1% error in the sinks moves D by 8%.
-     - osc mismatch run
+     - The fold current is 2.25 uA against 6.25 uA a side, made of repeated units of one bias
+       reference. The master current it leaves (0.75 uA behind a 1.5 uA bypass) had a mismatch of
+       0.4 uA (1 sigma, gm_core with bias, 60 seeds), and one osc seed in fifteen and ten stability
+       seeds in 24 lost a half. The bypass is now one unit, which leaves 1.75 uA to the masters.
+     - osc mismatch run; stability over ten seeds (own row stability_gm_loop_mismatch)
      - yes
    * - C2
      - The Out2 lag and Cx add series resistance that the step and period budgets leave out (4 tau
@@ -185,9 +190,12 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
    * - L10
      - Each 10 fF of wire on vin costs about 0.1% of the ratio, and the schematic carried 50 fF.
      - medium
-     - vin's route is kept short in the drawn core and the extracted figure is checked.
-     - extracted osc, row period_ratio on the drawn core
-     - no (layout in progress)
+     - vin's route is kept short in the drawn core and the extracted figure is checked. The
+       extraction of layout/cmult.tcl gives vin 11 fF to ground and 36 fF to x (in parallel with
+       Cplaced, so multiplied with it: both periods move by 0.7% and the ratio
+       does not), and the Out1 trim was set after extraction.
+     - extracted osc, row period_ratio on the drawn core (7.879 tt, 7.849 ss_cold, 7.876 ff_hot)
+     - yes
    * - M1
      - Cx and the lag capacitor on one weakly decoupled line let that line follow x, raising alpha
        and cutting Cx at the crossover.
@@ -230,6 +238,29 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
      - stability, rows stability_cascode_n/p
      - yes
 
+Period ratio budget
+-------------------
+
+The limit on T(M=16)/T(M=2) is 7.52 to 8.48 (8 within 6%) at every corner and over the mismatch
+run, and we aim the nominal within 2% of 8. The budget has three parts.
+
+* Nominal. The Out1 trim cancels vin's capacitance, the comparator delays and the code-dependent
+  part of the reversal step. On the extracted core the ratio is 7.879 at tt, 7.849 at ss_cold and
+  7.876 at ff_hot, 1.5 to 1.9% under 8, which leaves 4.2% to the lower limit and 7.9% to the
+  upper one.
+* Linear mismatch. The Out2/Out1 gain is set by one Out1 unit and, at M = 2, by the single
+  group-1 unit. With units of 2.2 to 2.3% current sigma this gives about 1.6% sigma on the
+  ratio, which needs 4.8% at three sigma against the 4.2% below the nominal.
+* DC current into vin. Its error delta adds 1/(1 - (delta/IB)^2) to T(M=16) and only ever raises
+  the ratio. Holding three sigma inside the 7.9% above the nominal needs a delta sigma under
+  0.09·IB at M = 16.
+
+The 200-seed run on the extracted core (doc/mismatch.md) gives a DC current of 0.152·IB rms, 1.7
+times the budget, and a ratio sigma of 4.1%, with 22 seeds outside the limits. The budget does
+not close, and row period_ratio stays open. Units of four times the area in gm_core, so that the
+masters' current can fall back toward 0.75 uA, together with a 2 by 2 Out1 would bring the DC
+current near 0.07·IB.
+
 Changes to the plan
 -------------------
 
@@ -245,5 +276,10 @@ Changes to the plan
   (alpha 0.3, zero near 500 kHz), instead of a large Cx alone.
 * Cplaced is the only MIM. Every other capacitor is a MOS capacitor on a quiet line, and the pair
   takes its reference through a filter.
-* Out1 is 10% narrower than an Out2 unit, so T is proportional to M with vin's capacitance and
-  the comparator delays included.
+* Out1 is narrower than an Out2 unit (7.64 against 8 um for the NMOS half, 3.65 against 4 um for
+  the PMOS half), so T is proportional to M with vin's capacitance and the comparator delays
+  included, and the two halves of Out2 carry equal standing current at K = 15.
+* The fold carries 2.25 uA a side, and one bypass unit a side leaves 1.75 uA to the masters, so
+  a reversal cannot cut off either half and the masters' current stays well above its mismatch.
+* The SR latch drives the ramp through a C-element on both latch nodes, so a runt on hi or lo
+  cannot turn the ramp.

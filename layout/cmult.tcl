@@ -377,7 +377,7 @@ set t1 [row nua 0 $y0 {
     {xn22 n 8 2 1 dn2 gn2 vss}
     {xn35 n 8 2 1 dn2 gn3 vss}
     {xn11 n 8 2 1 dn2 gn1 vss}
-    {xo1n n 7.5 2 1 o1nd gn vss}
+    {xo1n n 7.64 2 1 o1nd gn vss}
     {xn36 n 8 2 1 dn2 gn3 vss}
     {xn23 n 8 2 1 dn2 gn2 vss}
     {xn37 n 8 2 1 dn2 gn3 vss}
@@ -408,7 +408,7 @@ set y1 [expr {max($t1, $t2, $t3) + 0.3}]
 set t2 [row fold 53.5 $y1 {
     {xnref n 1 2 2 isrc isrc vss}
     {xs n 1 2 34 {dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs} isrc vss}
-    {xbx n 1 2 3 fx isrc vss}
+    {xbx n 1 2 1 fx isrc vss}
     {xcgx n 2 0.5 1 fxd vcg dxs}
     {xcgr n 2 0.5 1 fr vcg drs}
     {xcg n 1 2 2 {vcg vss} {vcg vcgm} vcgm}
@@ -517,7 +517,7 @@ set y [row pmisc 0 $y {
     {xvpcd p 0.42 4 1 vpc vpc vdd}
     {xotapclamp p 0.42 0.35 1 vcp on vdd}
     {xpref p 2 2 2 isnk isnk vdd}
-    {xbr p 2 2 3 fr isnk vdd}
+    {xbr p 2 2 1 fr isnk vdd}
 } vdd $XZ]
 set y [row ptail 0 $y {
     {xt p 2 2 25 tail isnk vdd}

@@ -95,6 +95,12 @@ class Failures(unittest.TestCase):
                                 ("comparator", "cold"): log("delay_us = 0.1")})
         self.assertEqual(failures, ["comparator at hot: ngspice: Error: measure  r2  when(WHEN) : out of interval"])
 
+    def test_figure_of_another_plot_keeps_its_name(self):
+        text, misses, failures = judge({("comparator", "hot"): log("const.delay_us = 0.1"), ("comparator", "cold"): log("tran2.delay_us = 0.2")})
+        self.assertEqual(failures, [])
+        self.assertEqual(len(misses), 1)
+        self.assertIn("comparator.delay_us at cold: 0.2", misses[0][0])
+
     def test_no_analysis_fails(self):
         _, _, failures = judge({("comparator", "hot"): "delay_us = 0.1\n", ("comparator", "cold"): log("delay_us = 0.1")})
         self.assertEqual(failures, ["comparator at hot: ngspice ran no analysis"])
@@ -136,8 +142,11 @@ class Sources(unittest.TestCase):
         for row in locked["spec"]:
             self.assertIn(row, config.rows)
         self.assertTrue(set(crossings.BENCHES) <= set(config.decks))
+        commands = {bench["name"]: bench["command"].split()[-1]
+                    for bench in tomllib.loads((ROOT / "signoff/gatmo.toml").read_text())["bench"] if "command" in bench}
         for bench in crossings.BENCHES:
-            self.assertTrue((ROOT / config.decks[bench]).is_file(), bench)
+            # a deck bench names its deck; a command bench runs a script of the project
+            self.assertTrue((ROOT / (config.decks[bench] or commands[bench])).is_file(), bench)
 
 
 if __name__ == "__main__":

@@ -12,11 +12,20 @@ mismatch = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(mismatch)
 
 
-def make_run(folder, samples):
+def edges(dc):
+    """Measure lines of an M = 16 run whose DC current into vin is dc·IB."""
+    up, down = 65e-6 * (1 + dc), 65e-6 * (1 - dc)
+    return [f"u2                  =  {100e-6:e}", f"g2                  =  {100e-6 + up:e}",
+            f"u3                  =  {100e-6 + up + down:e}"]
+
+
+def make_run(folder, samples, dc=None):
     for seed, values in samples.items():
         run = Path(folder) / "spec/osc" / f"tt_sample_{seed}"
         run.mkdir(parents=True)
         lines = ["Doing analysis at TEMP = 27.000000"] + [f"{name} = {value}" for name, value in values.items()]
+        # a small spread of DC current in every run, as in any mismatch run
+        lines += edges((dc or {}).get(seed, 0.01 * (seed % 5 - 2))) if dc is not False else []
         (run / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -32,6 +41,22 @@ class Mismatch(unittest.TestCase):
         self.assertIn("- seed 3: T16/T2 = 7.5000", text)
         self.assertIn("- seed 4: T16/T2 = 8.6000", text)
         self.assertIn("explains 100% of the variance", text)
+
+    def test_dc_current_from_the_ramp_times(self):
+        ratios = {1: 7.9, 2: 8.1, 3: 7.6, 4: 8.7, 5: 8.0}
+        dc = {1: 0.05, 2: -0.1, 3: 0.0, 4: 0.3, 5: -0.05}
+        with tempfile.TemporaryDirectory() as folder:
+            make_run(folder, {seed: {"period_ratio": r, "ceq_ratio": r} for seed, r in ratios.items()}, dc)
+            text = mismatch.report(mismatch.read_run(folder), 7.52, 8.48, folder)
+        rms = math.sqrt(statistics.mean(d * d for d in dc.values()))
+        self.assertIn(f"| DC current into vin at M = 16, mean and rms (5 seeds) | {statistics.mean(dc.values()):+.3f}·IB, {rms:.3f}·IB |", text)
+        self.assertIn("- seed 4: T16/T2 = 8.7000, DC current into vin +0.300·IB at M = 16", text)
+
+    def test_ramp_times_missing_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            make_run(folder, {seed: {"period_ratio": 8.0, "ceq_ratio": 8.0} for seed in range(1, 6)}, dc=False)
+            with self.assertRaises(mismatch.RunError):
+                mismatch.report(mismatch.read_run(folder), 7.52, 8.48, folder)
 
     def test_share_follows_the_capacitance_ratio(self):
         ratio = [7.8, 8.0, 8.2, 7.9, 8.1]

@@ -82,16 +82,25 @@ class Capacitors(unittest.TestCase):
 
 
 class Benches(unittest.TestCase):
-    def test_stability_bench_follows_cmult(self):
-        """The stability deck rebuilds cmult with its loops opened; apart from the break nodes it must be the same."""
-        rename = {"vss": "0", "isrc": "i_cmult_src", "isnk": "i_cmult_snk", "ref": "vth_lo"}
-        inside = [card for card in cards(ROOT / "circuits/cmult.spice") if not card.startswith(".")]
-        expected = sorted(" ".join(rename.get(word, word) for word in card.split()) for card in inside)
-        opened = {"xgp": "xg", "frg": "fr", "fxg": "fx", "dn2s": "dn2", "dp2s": "dp2"}
-        names = {card.split()[0] for card in inside}
-        deck = [card for card in cards(ROOT / "benches/stability.sp") if card.split()[0] in names]
-        found = sorted(" ".join(opened.get(word, word) for word in card.split()) for card in deck)
-        self.assertEqual(found, expected)
+    def test_stability_opens_schematic_cmult(self):
+        """benches/stability.py moves exactly the five loop gates of the schematic cmult, and nothing else."""
+        sys.path.insert(0, str(ROOT / "benches"))
+        from stability import opened_cmult
+        names = ("gm_core", "out_mirror", "cascode_ota_n", "cascode_ota_p", "cmult")
+        netlist = "\n".join((ROOT / f"circuits/{name}.spice").read_text() for name in names)
+        text, note = opened_cmult(netlist)
+        self.assertTrue(note.startswith("schematic: "))
+        self.assertIn(".subckt cmult_open ", text)
+        before = [" ".join(card.split()) for card in cards(ROOT / "circuits/cmult.spice")]
+        names = {card.split()[0] for card in before}
+        block = text.split(".subckt cmult_open ")[1].split("\n")[1:]
+        after = [" ".join(re.sub(r"\s+\$\s.*", "", card).split()) for card in block]
+        after = [card for card in after if card.split()[:1] and card.split()[0] in names - {".ends"}]
+        moved = {"xgp": "xg", "frg": "fr", "fxg": "fx", "dn2s": "dn2", "dp2s": "dp2"}
+        changed = [card for card in after if card not in before]
+        self.assertEqual(len(changed), 4)  # xgm, xout (two gates), xotan, xotap
+        for card in changed:
+            self.assertIn(" ".join(moved.get(word, word) for word in card.split()), before)
 
     def test_every_bench_has_a_title_and_no_lib(self):
         for path in sorted((ROOT / "benches").glob("*.sp")):

@@ -1,7 +1,11 @@
-GATMO loop gains: Gm loop at six codes at balance and under the ramp's current, follower and cascode loops at K = 1 and 15
-.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+* GATMO loop gains: the Gm loop at six codes at balance and under the ramp's current, the follower
+* and cascode loops at K = 1 and 15. Included by benches/stability.py after cmult_open.
 
-.include "supplies.spice"
+
+* CONVERGENCE
+* In some mismatch seeds the operating point under the ramp's current needs more than the default
+* DC iterations (seed 6 at tt failed at K = 1).
+.option itl1=1000
 
 * CONTROLS
 .param code=1 ix=0
@@ -30,62 +34,11 @@ xcmplo vdd 0 vth_lo vin on onb i_cmp_lo lo comparator_lo
 xlatch vdd 0 hi lo ready lup ldn sr_latch
 
 * MULTIPLIER
-* The cards of cmult, with each loop opened at a gate: the Gm pair's input (xgp), the two follower
-* gates (frg, fxg) and the sense input of each cascode OTA (dn2s, dp2s).
-xgm vdd 0 xgp refq on onb i_cmult_snk i_cmult_src fr fx gm_core
-xout vdd 0 x vin fr fx frg fxg vcn vcp dn2 dp2 i_cmult_src on onb k0 k1 k2 k3 out_mirror
-xotan vdd 0 vdn dn2s vcn i_cmult_snk on onb cascode_ota_n
-xotap vdd 0 dp2s vcp i_cmult_snk i_cmult_src on onb cascode_ota_p
-xrl0 x lr0 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl1 lr0 lr1 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl2 lr1 lr2 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl3 lr2 lr3 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl4 lr3 lr4 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl5 lr4 lr5 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl6 lr5 lr6 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl7 lr6 lr7 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl8 lr7 lr8 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl9 lr8 lr9 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl10 lr9 lr10 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl11 lr10 lr11 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl12 lr11 lr12 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrl13 lr12 xg 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrz0 xg lz0 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrz1 lz0 lz1 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrz2 lz1 lz2 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrz3 lz2 lz3 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrz4 lz3 lz4 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrz5 lz4 nc 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xcc nc vref nc 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx0 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx1 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx2 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx3 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx4 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx5 x vcap x 0 sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xriso vref vcap 0 sky130_fd_pr__res_high_po w=0.35 l=10
-xcdec0 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcdec1 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcdec2 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcdec3 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcdec4 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcdec5 0 vcap 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrf0 vth_lo rf0 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrf1 rf0 rf1 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrf2 rf1 rf2 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrf3 rf2 rf3 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrf4 rf3 rf4 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrf5 rf4 rf5 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrf6 rf5 rf6 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrf7 rf6 rf7 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrf8 rf7 rf8 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrf9 rf8 refq 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xcrf refq vref refq 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcp vin x sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xpdx x onb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdv vin onb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtien x readyb vin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtiep x ready vin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cmult_open is cmult as signoff gives it (extracted, or the schematic), written by
+* benches/stability.py with five gates on nets of their own: the Gm pair's input (xgp), the two
+* follower gates (frg, fxg) and the sense input of each cascode OTA (dn2s, dp2s).
+xcm vdd 0 vin vth_lo vdn vref k0 k1 k2 k3 on onb ready readyb i_cmult_src i_cmult_snk
++ x xg xgp fx fxg fr frg dn2 dn2s dp2 dp2s cmult_open
 
 * LOOP BREAKS
 * The pair gate and the follower gates face high impedances on both sides, so each of those loops

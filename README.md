@@ -2,17 +2,18 @@
 
 GATMO is a programmable relaxation-oscillator macro for the wake-up timer of a low-power
 microcontroller, in SKY130 at transistor level. A 0.5 uA current (IB) charges and discharges an
-emulated capacitor between 0.3 V and 0.7 V. The capacitor is 5 pF of cap_mim_m3_1, multiplied by
-M = K + 1 (K = 1 to 15) in a single-core capacitance multiplier, so the period runs from 16 us at
-M = 2 to 128 us at M = 16 in the ideal case:
+emulated capacitor between 0.3 V and 0.7 V. The capacitor is 5 pF of cap_mim_m3_1 (Cplaced),
+multiplied by M = K + 1 (K = 1 to 15) in a single-core capacitance multiplier, so the period runs
+from 16 us at M = 2 to 128 us at M = 16 in the ideal case:
 
     T = 2 Cplaced M dV / IB = M x 8 us
 
-The multiplier has one PMOS-pair transconductor whose current is folded into two gate lines. A
-unity output (Out1) holds the bottom plate x at the lower threshold, and a 1:2:4:8 output of gain
-K (Out2) sinks K times the capacitor current from the top plate vin. Active cascodes hold the
-Out2 drains, two continuous-time comparators and an SR latch set the window, and the ramp steers
-always-on current sources between vin and diode dumps.
+The multiplier has one PMOS-pair transconductor whose current is folded into two master nodes.
+Line followers drive the NMOS and PMOS gate lines from them. A unity output (Out1) holds the bottom
+plate x at the lower threshold, and an output of gain K (Out2, groups of 1, 2, 4 and 8 units) sinks
+K times the capacitor current from the top plate vin. Active cascodes hold the Out2 drains. Two
+continuous-time comparators, an SR latch with a C-element on its outputs and the ramp's steered
+current sources close the oscillator.
 
 ## Block diagram
 
@@ -23,7 +24,8 @@ always-on current sources between vin and diode dumps.
                  +-------------- cmult -----------------+                 v
  k[3:0] -------> | gm_core -> out_mirror (Out1, Out2)   |<---- vin <---- ramp (IB source and sink,
                  | cascode_ota_n, cascode_ota_p         |                steering switches, diode dumps)
-                 | Cplaced 5 pF, Cx 6 pF, plate switches|
+                 | lag-lead at the pair input, Cx 5.2 pF|
+                 | Cplaced 5 pF, plate switches         |
                  +--------------------------------------+
  en ---> wake --> ready (plates released, first up-ramp)
 ```
@@ -34,49 +36,85 @@ always-on current sources between vin and diode dumps.
 | en | input | high to run, low for power-down |
 | k0 to k3 | input | code K, M = K + 1 |
 | ib | input | 0.5 uA sunk by the macro, opened in power-down |
-| vref | input | 1.2 V reference, feeds only the ladder |
+| vref | input | 1.2 V reference for the ladder and the quiet return of the multiplier's MOS capacitors |
 | clk_out | output | high during the up-ramp, low in power-down and wake |
+
+## Multiplier
+
+We compensate the Gm loop with Cx (5.2 pF) at x and a lag-lead network at the pair's input
+(0.7 Mohm and 0.3 Mohm with 1 pF, alpha 0.3, zero near 500 kHz), so the loop crosses over near
+2 MHz on a small Cx. The masters share a fixed current (1.75 uA) between M/2 units at every code,
+so the standing current of a unit follows 1/M and the loop gain is the same at every code. The
+fold carries 2.25 uA a side and one bypass unit a side takes 0.5 uA back, which leaves room for
+the pair's current after a reversal. Out1 is narrower than an Out2 unit, so that Out2/Out1 is
+K(1 + eps) and the periods stay proportional to M with vin's capacitance and the comparator
+delays included. The NMOS Out1 unit is trimmed so that the two halves of Out2 carry equal
+standing current at K = 15.
+
+Cplaced is the only MIM capacitor. Cx, the lag capacitor, the reference filter and the
+decoupling are nfet_01v8 capacitors whose channels sit on x, vref or the filter node, each in
+inversion from the first edge of en. The master node fr carries an accumulation pfet tied to vdd,
+and fx an nfet switched in with group 8.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (no block is drawn yet). They were simulated
-by `signoff run signoff/gatmo.toml` on a clean clone (the CI run), and each matches the one
-`signoff sim signoff/gatmo.toml BENCH --corner CORNER` printed while designing. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
-resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The mismatch run is ten fixed
-seeds at tt.
+Schematic figures are from `signoff sim signoff/gatmo.toml BENCH --corner tt,ss_cold,ff_hot
+--schematic --samples 0`, and extracted figures from the same command without `--schematic`,
+which runs cmult from its drawn layout with C-only extraction and every other block from its
+schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high)
+and ff_hot (1.98 V, 85 C, low). Each cell gives schematic / extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| period at M = 2 (us) | 14.4 to 17.6 at tt | 16.07 | 18.36 | 14.04 | osc |
-| period at M = 16 (us) | | 121.9 | 140.1 | 106.0 | osc |
-| period ratio T16/T2 | 7.52 to 8.48 | 7.58 | 7.63 | 7.55 | osc |
-| period ratio, ten seeds at tt | 7.52 to 8.48 | 7.39 to 7.87, **2 outside** | | | osc |
-| first period error at M = 2 (%) | 5 | 0.47 | 0.07 | 0.58 | osc |
-| first period error at M = 16 (%) | 5 | 1.34 | 0.75 | 1.54 | osc |
-| triangle at M = 2 (mV) | 368 to 432 | 407.0 | 406.5 | 406.8 | osc |
-| supply current at M = 16 (uA) | 80 at tt | 61.8 | 68.9 | 56.8 | osc |
-| impedance phase error, M = 2 (deg) | 10 | 3.5 | 3.4 | 3.5 | zin |
-| impedance phase error, M = 16 (deg) | 10 | 4.8 | 4.6 | 4.8 | zin |
-| reversal step at M = 2 (mV) | 20 | 17.0 | 14.7 | 19.0 | reversal |
-| comparator_lo delay, 20 mV step (us) | 0.15 | 0.041 | 0.041 | 0.040 | comparator |
-| comparator_hi delay, 20 mV step (us) | 0.15 | 0.042 | 0.056 | 0.040 | comparator |
-| Gm loop phase margin (deg) | 45 | **33.0** | **35.4** | **26.6** | stability |
-| NMOS cascode loop margin (deg) | 45 | 85.9 | 84.3 | 85.6 | stability |
-| PMOS cascode loop margin (deg) | 45 | 78.5 | 81.5 | 74.9 | stability |
-| bias start-up (us) | 2 | 0.58 | 0.62 | 0.57 | startup |
-| power-down current (nA) | 200 at ff_hot | 0.61 | 0.70 | 1.43 | pd |
-| period change -40 to 85 C at M = 8 (%) | 1 (stretch) | **2.8** | **3.0** | **2.5** | tempco |
-| periods at K = 2, 3, 4, 7, 8 against the line (%) | 5 (own row) | 4.3 | | | codes |
+| period at M = 2 (us) | 14.4 to 17.6 at tt, 12.8 to 19.2 | 16.51 / 16.66 | 18.97 / 19.14 | 14.41 / 14.54 | osc |
+| period ratio T16/T2, nominal devices | 7.52 to 8.48 | 7.894 / 7.879 | 7.873 / 7.849 | 7.880 / 7.876 | osc |
+| first period error at M = 2 (%) | 5 | 0.99 / 1.05 | 0.06 / 0.09 | 1.24 / 1.50 | osc |
+| first period error at M = 16 (%) | 5 | 1.37 / 1.41 | 0.34 / 0.37 | 1.77 / 1.79 | osc |
+| triangle at M = 2 (mV) | 368 to 432 | 404.6 / 404.7 | 405.1 / 405.4 | 405.4 / 404.8 | osc |
+| supply current at M = 16 (uA) | 80 at tt | 75.96 / 75.35 | 82.15 / 80.77 | 71.29 / 71.16 | osc |
+| vin jump for a 50 mV vdd step (mV) | 4 (own row) | 0.87 / 2.07 | 3.91 / **6.32** | 0.79 / 0.28 | osc |
+| x overshoot after a reversal (%) | 25 (own row) | **163.9 / 188.3** | **195.6 / 227.1** | **144.9 / 164.9** | osc |
+| impedance phase error, M = 2 (deg) | 10 | 3.63 / 3.60 | 2.53 / 2.58 | 5.50 / 5.45 | zin |
+| impedance phase error, M = 16 (deg) | 10 | 3.51 / 3.57 | 3.32 / 3.38 | 3.88 / 3.85 | zin |
+| reversal step, worst of M = 2 and 16 (mV) | 20 | 15.41 / 15.58 | 13.06 / 13.20 | 17.62 / 17.79 | reversal |
+| comparator_lo delay, 20 mV step (us) | 0.15 | 0.023 | 0.023 | 0.023 | comparator |
+| comparator_hi delay, 20 mV step (us) | 0.15 | 0.044 | 0.058 | 0.042 | comparator |
+| Gm loop margin (deg) | 45 | 69.0 / 62.7 | 66.6 / 59.1 | 69.3 / 62.5 | stability |
+| NMOS line-follower loop margin (deg) | 45 (own row) | **40.9** / 54.1 | **41.6** / 53.8 | **41.1** / 54.5 | stability |
+| PMOS line-follower loop margin (deg) | 45 (own row) | 62.9 / 66.2 | 66.6 / 69.5 | 54.8 / 59.9 | stability |
+| NMOS cascode loop margin (deg) | 45 | 67.4 / 79.5 | 49.1 / 64.9 | 67.0 / 79.0 | stability |
+| PMOS cascode loop margin (deg) | 45 | 67.7 / 79.9 | 69.4 / 80.7 | 70.2 / 80.6 | stability |
+| bias start-up (us) | 2 | 0.54 | 0.59 | 0.54 | startup |
+| power-down current (nA) | 200 at ff_hot | 0.74 / 0.92 | 0.81 / 1.07 | 1.63 / 1.76 | pd |
+| period change -40 to 85 C at M = 8 (%) | 1 (stretch) | **1.52 / 1.53** | **1.80 / 1.79** | **1.40 / 1.40** | tempco |
+| periods at K = 2, 3, 4, 7, 8 against the line (%) | 5 at tt (own row) | 0.63 / 0.80 | | | codes |
+| MOS capacitor, least share over its range (%) | 70 (own row) | 90.5 | 97.0 | 77.3 | moscaps |
 
-Rows in bold miss their limit and stand in `signoff/pending`, as does every part not built yet
-(layout, model, self-test, flow, datasheet). The figures at ss_cold and ff_hot of rows held only at
-tt are printed for reference.
+Figures in bold miss their limit. The NMOS follower loop meets its row only with the drawn fx
+line, whose 98 fF of wiring adds to the master node's capacitor. The supply current at ss_cold
+and ff_hot is printed for reference, since the row holds at tt. The codes bench switches the code
+at fixed times sized for the periods at tt, so it is read at tt only. Benches of blocks without
+a layout (comparators, bias start-up, MOS capacitors) give one figure.
+
+The period ratio over mismatch is in doc/mismatch.md (`make mismatch`, 200 fixed seeds at tt,
+extracted core). The mean is 8.001 with a sigma of 4.1%, and 22 seeds lie outside 7.52 to 8.48,
+most of them high. The DC current that the two halves of Out2 leave in vin (0.15·IB rms at
+M = 16) accounts for most of the spread, and row period_ratio stays open. The CI run holds ten
+seeds at each corner; at tt they span 7.73 to 9.06.
+
+cmult is drawn by layout/cmult.tcl on the kit's device generators (16,191 um2, doc/cmult_layout.png).
+KLayout and Magic DRC are clean and Netgen LVS matches (`signoff run signoff/cmult.toml`).
+
+Rows still open, with their best figures and reasons, are listed in `signoff/pending`, as is
+every part not built yet (model, self-test, flow, datasheet). The attempts behind each open row
+are in doc/failures.md, and the review cases in doc/design_review.rst.
 
 ## Tools and set-up
 
 The project needs the `signoff` command, which is the project's sign-off: only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list. It also needs ngspice, python3, make and patch, and the SKY130 kit in `$PDK_ROOT`.
+pending list. It also needs ngspice, Magic, Netgen, KLayout, python3, make and patch, and the
+SKY130 kit in `$PDK_ROOT`.
 
 On a fresh machine, two commands do all of it:
 
@@ -84,20 +122,24 @@ On a fresh machine, two commands do all of it:
     .ci/run         # installs what is missing, checks the tools, then runs `make test`
 
 `make test` runs the project's own tests (`tests/`, netlist rules, the generated netlist, the
-stability deck against cmult, the planted faults) and then `signoff run signoff/gatmo.toml`, whole.
+stability bench's loop openings, the report generators) and then `signoff run signoff/cmult.toml`
+and `signoff run signoff/gatmo.toml`, whole. `make layout` draws cmult into build/gds.
 `make BENCH` runs one bench at tt (osc, zin, reversal, comparator, stability, startup, pd, tempco,
-codes) and `make clean` removes `build/`.
+codes, ramp). Outside CI, `make mismatch` runs the osc bench over 200 fixed seeds and writes
+doc/mismatch.md, and `make crossings` runs each block's shortest bench at the crossings of
+benches/crossings.toml and writes doc/crossings.md. `make clean` removes `build/`.
 
-Run times at tt on one ngspice thread: osc 55 s, codes 74 s, tempco 49 s, pd 18 s, stability 12 s,
-comparator 9 s, zin 6 s, reversal 6 s, startup 3 s. The ten-seed osc run took 2 min 9 s on
-eight cores.
+Run times on one ngspice thread, extracted core at tt: osc about 3 min, codes and tempco about
+2 min each, stability 20 s, the others under 30 s. The 200-seed mismatch run takes about 110
+minutes on six cores. The CI run takes @@ minutes on eight cores.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; out_mirror.spice is written by out_mirror.py |
-| benches/ | ngspice decks, one a bench |
-| signoff/ | gatmo.toml, the locked limits and the pending list |
+| benches/ | ngspice decks, the stability command bench, the mismatch and crossings report writers |
+| layout/ | cmult.tcl (Magic) and png.py, which draws doc/cmult_layout.png |
+| signoff/ | gatmo.toml, cmult.toml, the locked limits and the pending list |
 | tests/ | the project's own tests, planted faults in tests/faults/ |
-| doc/ | design_review.rst and failures.md |
+| doc/ | design_review.rst, failures.md, mismatch.md, crossings.md, the layout plot |

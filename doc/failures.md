@@ -45,6 +45,33 @@ Attempt 2 failed because the OTA-driven cascode gate vcn moves with Out2's curre
 
 **Start-up in one seed of ten (row period_ratio).** Seed 10 of the CI run gave T(M=2) of 4 us and a ratio of 30.7. During wake, x starts far below the reference, the pair steers more than the 0.75 uA fold margin to the X side, and the NMOS half's fold current falls to zero, so fx and gn sit at 0 V and only the PMOS half lifts the tied plates. In that seed x reached the reference about 5 us after en, later than the 6 us wake released the plates. Fix: the wake capacitor at 2 pF (about 9 us). The same seed then runs at 7.87. The next CI run showed the same seed failing again in the sign-off tool's ngspice mode (ratio 12.7): x's excursion after each reversal at M = 2 drew more than the 0.75 uA fold margin from one side and cut that half off. Fix: the fold carries 2.25 uA, and three fixed units at each master node take 1.5 uA back, so the masters still share 0.75 uA while a reversal has three times the margin. That seed then runs at 8.04. The extra load on the master nodes cost 6 deg of Gm loop margin at ss_cold, K = 15, which Cx at 5.2 pF (from 4.4) gave back, and the comparator-lo change, the bypass and Cx together bring the supply current at M = 16 to 74.1 uA at tt.
 
+**Gm loop margin on the extracted core (row stability_gm_loop).** The stability bench had run on the schematic with wire estimates. We moved it onto the extracted cmult, where it opens the loops in the extracted netlist, and the Gm loop at K = 15 fell to 48.7 deg at tt, 43.5 deg at ss_cold and 48.8 deg at ff_hot. The drawn fx and fr lines carry 98 and 85 fF of wiring that the estimates left out, which lowers the masters' pole and costs about 5 deg. On the extracted netlist at ss_cold, 1.5 pF more Cx gave back 4.5 deg and trimmed master-node capacitors gave back 3 deg. Neither was kept, because the fold change below gave more.
+
+**Fold quiescent current under mismatch (rows period_ratio, stability_gm_loop).** The fold bypass of the start-up fix left 0.75 uA to the masters, which is what remains of 8.5 uA of sinks after 6.25 uA of pair current and 1.5 uA of bypass. A DC Monte Carlo of gm_core with bias (60 seeds) gave this current a sigma of 0.37 to 0.42 uA. Most of it comes from gm_core's own mirror units (0.335 uA with ideal references), and units of four times the area would halve it. In the first 33 seeds of the 200-seed run on the extracted core, seeds 1 and 22 gave ratios of 6.50 and 6.36. In both, fx and gn swung from rail to rail in a limit cycle on the down-ramps, because one master side was left with almost no current. The stability bench over 24 seeds at tt on the extracted core counted the seeds under 45 deg for each bypass size.
+
+| Bypass units a side | Master current | Seeds under 45 deg | Least margin |
+|---|---|---|---|
+| 3 | 0.75 uA | 10 of 24 | -108 deg |
+| 2 | 1.25 uA | 2 of 24 | -72.9 deg |
+| 1 | 1.75 uA | none | 53.6 deg |
+| 0 | 2.25 uA | none | 55.7 deg |
+
+The fix is one bypass unit a side. It leaves 1.75 uA to the masters and keeps 2.25 uA of fold current against a reversal, and the own row stability_gm_loop_mismatch holds the Gm loop at 45 deg over ten seeds. On the extracted core (`signoff sim signoff/gatmo.toml stability --corner tt,ss_cold,ff_hot`) the Gm loop then had 62.6, 59.2 and 62.5 deg at tt, ss_cold and ff_hot.
+
+**Ratio spread from the Out2 standing current (row period_ratio).** With one bypass unit, the ten CI seeds on the extracted core gave ratios of 7.84 to 8.63 at tt (sigma 0.29) and up to 8.79 at ss_cold, two of them over 8.48 at tt. The spread is in T(M=16), and the ratio of the slope capacitances follows it. The half periods at M = 16 show the cause. In seed 1 the up-ramp took 93.0 us and the down-ramp 51.2 us, so a DC current delta flows into vin beside IB. The Gm loop makes Out1's two halves carry equal standing current, but Out2 copies each half with its own error:
+
+    delta = K·D·((e2n - e1n) - (e2p - e1p))
+
+Here D is the standing current of a unit and e are the unit errors. At M = 16 the eight masters share Iq = 1.75 uA, and a unit carries about 0.12 uA of it, so Out2 carries about 1.9 uA a side at K = 15 against the 0.5 uA of IB. The period grows as 1/(1 - (delta/IB)^2), so delta only ever raises the ratio, and the higher master current of the entry above raised delta with D. The nominal core also had delta = +0.086·IB at M = 16 (72.5 against 61.0 us), from the way the Out1 trim was split between the halves, and that made each seed's random part act to first order. The attempts below are at tt, over 16 seeds on the schematic unless stated.
+
+| Attempt | Change | Ratio over the seeds | delta/IB at M = 16, mean and rms | Note |
+|---|---|---|---|---|
+| 1 | one bypass unit | 7.66 to 8.29 (12 seeds) | +0.11, 0.15 | extracted, 14 seeds: 7.76 to 8.63, rms 0.17 |
+| 2 | Out1 units as two strings of two in series, four times the area at the same W/L | 7.20 to 8.26 | -0.07, 0.11 | the random part fell from about 0.10 to 0.08, but the series stack moved the nominal ratio to 7.61 through body effect and needs a drawn 2 by 2 array; not kept |
+| 3 | Out1 NMOS unit 7.64 um wide instead of 7.5, so the nominal delta is zero (as built) | extracted, 200 seeds: 7.18 to 9.91, 22 outside | -0.002, 0.152 | extracted nominal ratio 7.879, 7.849 and 7.876 |
+
+Attempt 3 removes the nominal delta, and with it the first-order part and the upward skew of the nominal: the ratio at tt went from 7.980 to 7.880, of which 0.06 was the nominal delta's 1/(1 - delta^2) and the rest the Out1 trim. Narrowing the PMOS Out1 unit instead would have held the ratio but lengthened T(M=2) by 0.13 us for each 0.1 um, and T(M=2) at ss_cold (19.13 us) is already close to the 19.2 us of row period_m2. The random part needs the unit errors or D to fall: Out1 as a 2 by 2 array (attempt 2), and larger gm_core mirror units, whose mismatch (0.4 uA on Iq) is what forced Iq up (entry above), so that Iq and D can come down again.
+
 **Cascode loops at K = 1.** With only group 1 enabled, the OTA output line was light and the cascode loops crossed over at 13 to 16 MHz, near the drain-node pole, with 3 and 31 degrees of margin. The first fix was 0.4 pF MIM on each OTA output. The MIM had to go, and no MOS capacitor is inverted at vcn or vcp (each sits about a threshold from its rail), so the OTA tails now run at 0.125 uA from four bias units in series. The loops cross over at 1.7 to 4 MHz with 56 to 82 deg and the outputs carry only wiring.
 
 **PMOS leakage in power-down.** An off pfet_01v8 at l = 0.15 leaks about 57 nA/um at ff, 85 C, against 2 pA/um at l = 0.25 and 2.4 pA/um at l = 0.35. The first logic in the multiplier, the comparators and the bias used l = 0.15. Fix: every pfet that can stand off across the supply is at l = 0.25 or longer (0.35 in the multiplier and bias).
@@ -78,3 +105,9 @@ Attempt 2 failed because the OTA-driven cascode gate vcn moves with Out2's curre
 ## Whole macro
 
 **Period ratio low in the first build (row period_ratio).** T(M=16)/T(M=2) is 7.58 at tt and 7.39 to 7.87 over the ten seeds, two of them under 7.52. The codes bench shows the same trend: the period falls short of M times half the M = 2 period by 2.3% at M = 4 and 4.3% at M = 8. Cause: the reversal step grows with M, because the Cx term of the series resistance is Cx (1 - 1/M) / (Cplaced M Gm) and M Gm is held constant, while the comparator overshoot and the 0.22 pF on vin only lengthen the short periods. The 200-seed run of the first build (make mismatch, 200 seeds at tt) gave a mean of 7.619 with a sigma of 1.83%, 37 seeds under 7.52 and three that did not oscillate as measured. Fix: the new multiplier and the Out1 trim under "Period ratio terms" above.
+
+**Latch runt at a slow top reversal (row period_ratio).** Seed 33 of the 200-seed run gave a ratio of 5.32. In that seed the DC current into vin (above) slows the up-ramp at M = 16 to 86 us, and at the top the latch flipped for 8 ns and fell back: hi rose with little overdrive, state_up dipped far enough for the output gates to steer the source away, vin stepped back 4 mV below vth_hi with the reversal step, hi fell, and state_dn had not yet regenerated. The ramp then ran on and turned 0.2 us later, and the measure took the runt for an edge. The fix is a C-element between the latch and its outputs, on state_up and the inverse of state_dn, so that up and dn change only once both latch nodes agree. The same seed, rerun with the new latch, turns once at each threshold (ratio 8.48, set by its DC current). The latch alone, driven by runt pulses of 0.7 to 1.0 V and 1 to 8 ns on hi, either stayed or flipped cleanly in both forms, because the runt needs the ramp's own reversal step to pull vin back, so the mismatch run is the check that shows it.
+
+**Temperature bench too short at ss_cold.** tempco found no third rising edge at ss_cold once the Out1 trim had lengthened the periods (period at M = 8 near 76 us at -40 C). Its transient runs 220 us now instead of 160 us.
+
+**Stability bench operating point in one seed.** Over ten seeds at tt, seed 6 printed a Gm loop margin of 0 deg at K = 1 with the ramp's current in x. ngspice had not found the operating point (gmin and source stepping both failed), and the measure kept its old crossover. The bench had flagged the run as failed from ngspice's errors, so the row would have failed rather than passed. With 1000 DC iterations (itl1) the same seed converges and gives 65.0 deg, as it does with gmin at 1e-15. Raising the source-stepping count (itl6) as well broke the nominal run at ss_cold, and a 1 Tohm shunt on every node broke it too, so only itl1 was kept.
