@@ -100,7 +100,9 @@ The period ratio over mismatch is in doc/mismatch.md (`make mismatch`, 200 fixed
 extracted core). The mean is 8.001 with a sigma of 4.1%, and 22 seeds lie outside 7.52 to 8.48,
 most of them high. The DC current that the two halves of Out2 leave in vin (0.15·IB rms at
 M = 16) accounts for most of the spread, and row period_ratio stays open. The CI run holds ten
-seeds at each corner; at tt they span 7.73 to 9.06.
+seeds at tt, which span 7.73 to 9.06. The Gm loop over ten seeds keeps at least 54.5 deg at tt in CI, and
+48.5 deg at ss_cold and 55.8 deg at ff_hot in a run of the same seeds outside CI (`signoff sim
+signoff/gatmo.toml stability --corner tt,ss_cold,ff_hot --samples 10`).
 
 cmult is drawn by layout/cmult.tcl on the kit's device generators (16,191 um2, doc/cmult_layout.png).
 KLayout and Magic DRC are clean and Netgen LVS matches (`signoff run signoff/cmult.toml`).
@@ -131,7 +133,7 @@ benches/crossings.toml and writes doc/crossings.md. `make clean` removes `build/
 
 Run times on one ngspice thread, extracted core at tt: osc about 3 min, codes and tempco about
 2 min each, stability 20 s, the others under 30 s. The 200-seed mismatch run takes about 110
-minutes on six cores. The CI run takes @@ minutes on eight cores.
+minutes on six cores. The CI run (`.ci/run` on a clean clone) took 14 min 17 s on eight cores.
 
 ## Layout of the repository
 
