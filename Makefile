@@ -4,13 +4,17 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gatmo.toml
 BENCHES := osc zin reversal comparator stability startup pd tempco codes ramp
 
-.PHONY: all test unit signoff clean netlists layout mismatch crossings $(BENCHES)
+.PHONY: all test unit signoff clean netlists layout mismatch crossings logic $(BENCHES)
 
 all: osc
 
 # One bench at tt, nominal devices, with its figures printed
 $(BENCHES): layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0 --out build/sim/$@
+
+# Self-test benches in Icarus
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/sim/logic
 
 # Period ratio over 200 fixed seeds at tt, outside CI; writes doc/mismatch.md
 mismatch: layout

@@ -108,15 +108,40 @@ cmult is drawn by layout/cmult.tcl on the kit's device generators (16,191 um2, d
 KLayout and Magic DRC are clean and Netgen LVS matches (`signoff run signoff/cmult.toml`).
 
 Rows still open, with their best figures and reasons, are listed in `signoff/pending`, as is
-every part not built yet (model, self-test, flow, datasheet). The attempts behind each open row
+every part not built yet (model, d_cosim bench, flow, datasheet). The attempts behind each open row
 are in doc/failures.md, and the review cases in doc/design_review.rst.
+
+## Self-test
+
+gatmo_selftest (rtl/gatmo_selftest.sv) sits between the chip and the macro's code and enable pins.
+In test mode it holds the macro enabled and steps K from 1 to 15. For each code it waits one
+period to settle and then counts both edges of the 4 MHz tester clock over the next period, so
+N(1) is about 128. A code passes only when 100·(2N(K) + 2) <= 106·M·(N(1) - 1) and
+100·(2N(K) - 2) >= 94·M·(N(1) + 1), so no code more than 6% off can pass. The test stops at the
+first failing code. A clock that stops for 1024 tester cycles (256 us) fails the code in use.
+
+| Port | Direction | Description |
+|---|---|---|
+| tclk | input | 4 MHz tester clock |
+| rst_n | input | asynchronous reset, released through two flops |
+| test_en | input | test mode; dropping it clears the flags, raising it starts again at K = 1 |
+| osc_clk | input | the macro's clk_out, synchronised inside |
+| k_user[3:0], en_user | input | the chip's code and enable, passed through outside test mode |
+| k[3:0], en | output | to the macro |
+| st_done, st_pass, st_fail_code[3:0] | output | flags, read while test_en is high |
+
+At nominal periods the test takes the wake and two periods a code, about 2.17 ms. The logic is
+about 980 cells after Yosys synthesis. `make logic` runs its two Icarus benches on RTL
+(`logic` bench of signoff/gatmo.toml): a self-checking bench on a behavioural stand-in of the
+macro (healthy, 6.5% and 3% off, two codes off, clock stopped, tester clock missing, reset and
+test mode dropped midway) and a reset test that fails on any unknown output.
 
 ## Tools and set-up
 
 The project needs the `signoff` command, which is the project's sign-off: only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list. It also needs ngspice, Magic, Netgen, KLayout, python3, make and patch, and the
-SKY130 kit in `$PDK_ROOT`.
+pending list. It also needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, python3, make and
+patch, and the SKY130 kit in `$PDK_ROOT`.
 
 On a fresh machine, two commands do all of it:
 
@@ -140,6 +165,8 @@ minutes on six cores. The CI run (`.ci/run` on a clean clone) took 14 min 17 s o
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; out_mirror.spice is written by out_mirror.py |
+| rtl/ | the self-test logic in SystemVerilog |
+| tb/ | its Icarus benches and the behavioural macro they run on |
 | benches/ | ngspice decks, the stability command bench, the mismatch and crossings report writers |
 | layout/ | cmult.tcl (Magic) and png.py, which draws doc/cmult_layout.png |
 | signoff/ | gatmo.toml, cmult.toml, the locked limits and the pending list |
