@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gatmo.toml
 BENCHES := osc zin reversal comparator stability startup pd tempco codes ramp
 
-.PHONY: all test unit signoff clean netlists layout mismatch crossings logic $(BENCHES)
+.PHONY: all test unit signoff clean netlists layout mismatch crossings logic flow $(BENCHES)
 
 all: osc
 
@@ -25,6 +25,10 @@ mismatch: layout
 # Each block's shortest bench and start16 at the crossings in benches/crossings.toml, outside CI
 crossings: layout
 	python3 benches/crossings.py --signoff $(SIGNOFF) -j 3
+
+# Self-test logic through the stock OpenROAD flow, slow and fast corners timed with a 5% derate
+flow:
+	flow/run.sh build/flow
 
 # cmult drawn by layout/cmult.tcl on the kit's device generators
 layout:

@@ -1,0 +1,72 @@
+// Real-number model of the GATMO oscillator macro, built from block-level figures at one corner.
+`timescale 1ns/1ps
+
+module gatmo_model (
+    input  logic       en,
+    input  logic [3:0] k,
+    input  real        ib,     // A, bench current into the ib pin
+    input  real        vref,   // V
+    output logic       clk_out
+);
+
+    // The bench writes this file for its corner: thresholds, currents, capacitances, the Out2 gain of
+    // each group and, for every code, Rs and the two comparator delays on that code's ramp.
+`include "gatmo_model_params.svh"
+
+    // EQUATIONS
+    function automatic real capacitance(input logic [3:0] code);
+        real out2_gain;
+        out2_gain = code[0] * 1 * UNIT_GAIN_1 + code[1] * 2 * UNIT_GAIN_2
+                  + code[2] * 4 * UNIT_GAIN_4 + code[3] * 8 * UNIT_GAIN_8;
+        capacitance = CPLACED * (1.0 + out2_gain) + CVIN;
+    endfunction
+
+    // The ramp currents follow ib. Rs is 1/G of a loop biased from ib in weak inversion, so it
+    // follows 1/ib, and the taps follow vref.
+    real scale;
+    real source, sink, resistance, ceq;
+    real high_turn, low_turn;  // capacitor voltage where each ramp reverses
+    real start_level, up_time, down_time;
+
+    always_comb scale = ib / IB_EXTRACTED;
+
+    task automatic half_periods(input logic [3:0] code, inout real level, output real rising, output real falling);
+        source = SOURCE_CURRENT * scale;
+        sink = SINK_CURRENT * scale;
+        resistance = series_resistance(code) / scale;
+        ceq = capacitance(code);
+
+        // vin = vc + i Rs, so each comparator trips with vc short of its tap by i Rs, and vc runs on
+        // through the comparator's delay before the current turns
+        high_turn = THRESHOLD_HIGH * vref / VREF_EXTRACTED - source * resistance + source * delay_high(code) / ceq;
+        low_turn = THRESHOLD_LOW * vref / VREF_EXTRACTED + sink * resistance - sink * delay_low(code) / ceq;
+
+        rising = ceq * (high_turn - level) / source;
+        falling = ceq * (high_turn - low_turn) / sink;
+        level = low_turn;
+    endtask
+
+    // SEQUENCE
+    initial clk_out = 1'b0;
+
+    always @(posedge en) begin : running
+        #(WAKE_DELAY * 1e9);
+        wait (ib > 0.0);
+
+        // the plates are released with vin and x at the lower threshold
+        start_level = THRESHOLD_LOW * vref / VREF_EXTRACTED;
+        forever begin
+            half_periods(k, start_level, up_time, down_time);
+            clk_out = 1'b1;
+            #(up_time * 1e9);
+            clk_out = 1'b0;
+            #(down_time * 1e9);
+        end
+    end
+
+    always @(negedge en) begin
+        disable running;
+        clk_out = 1'b0;
+    end
+
+endmodule

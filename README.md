@@ -108,8 +108,28 @@ cmult is drawn by layout/cmult.tcl on the kit's device generators (16,191 um2, d
 KLayout and Magic DRC are clean and Netgen LVS matches (`signoff run signoff/cmult.toml`).
 
 Rows still open, with their best figures and reasons, are listed in `signoff/pending`, as is
-every part not built yet (model, d_cosim bench, flow, datasheet). The attempts behind each open row
+every part not built yet (the d_cosim bench and the datasheet). The attempts behind each open row
 are in doc/failures.md, and the review cases in doc/design_review.rst.
+
+## Model
+
+rtl/gatmo_model.sv is a real-number model of the macro for the chip's simulations, with the
+macro's ports (en, k[3:0], clk_out, and ib and vref as reals). Each half period follows the
+capacitor voltage through Cplaced·(1 + the Out2 gain of each enabled group) + the capacitance on
+vin, with the reversal step I·Rs and the comparator overshoot at each threshold. Its parameters
+come from block runs at the same corner, made by the `model` and `agreement` benches on every run:
+Rs and the capacitance on vin from an AC run of the loaded top plate, the gain per unit of each
+Out2 group from an out_mirror run, the comparator delays on each code's ramp, the ladder's
+thresholds, the wake delay and the ramp's two currents.
+
+| Figure (model) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 2.97 | 3.80 | 2.62 |
+| model against transistors, worst of M = 2 and 16 (%) | 2 | 0.95 | 0.86 | 0.86 |
+
+The figures are from `signoff sim signoff/gatmo.toml model` and `agreement` at each corner, with
+cmult extracted. The planted fault tests/faults/out_mirror_short_unit.patch (group 8 one unit
+short) moves the model's linearity to 8.6 to 9.7%.
 
 ## Self-test
 
@@ -136,12 +156,17 @@ about 980 cells after Yosys synthesis. `make logic` runs its two Icarus benches 
 macro (healthy, 6.5% and 3% off, two codes off, clock stopped, tester clock missing, reset and
 test mode dropped midway) and a reset test that fails on any unknown output.
 
+flow/run.sh takes gatmo_selftest through the stock OpenROAD flow on sky130hd (`make flow`, or
+the `flow` bench). Timed at the slow and fast Liberty corners with a 5% derate, the routed block
+has no DRC violation, 114.16 ns of worst setup slack and 0.132 ns of worst hold slack
+(`signoff sim signoff/gatmo.toml flow`, about 4 minutes).
+
 ## Tools and set-up
 
 The project needs the `signoff` command, which is the project's sign-off: only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list. It also needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, python3, make and
-patch, and the SKY130 kit in `$PDK_ROOT`.
+pending list. It also needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, python3, make and patch, and the SKY130 kit in `$PDK_ROOT`.
 
 On a fresh machine, two commands do all of it:
 
@@ -165,7 +190,8 @@ minutes on six cores. The CI run (`.ci/run` on a clean clone) took 14 min 17 s o
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; out_mirror.spice is written by out_mirror.py |
-| rtl/ | the self-test logic in SystemVerilog |
+| rtl/ | the self-test logic and the real-number model in SystemVerilog |
+| flow/ | the OpenROAD set-up and script for the self-test logic |
 | tb/ | its Icarus benches and the behavioural macro they run on |
 | benches/ | ngspice decks, the stability command bench, the mismatch and crossings report writers |
 | layout/ | cmult.tcl (Magic) and png.py, which draws doc/cmult_layout.png |
