@@ -2,9 +2,9 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/gatmo.toml
-BENCHES := osc zin reversal comparator stability startup pd tempco codes ramp
+BENCHES := osc zin reversal comparator stability startup pd tempco codes ramp cosim
 
-.PHONY: all test unit signoff clean netlists layout mismatch crossings logic flow $(BENCHES)
+.PHONY: all test unit signoff clean netlists layout mismatch crossings plots logic flow tb_params $(BENCHES)
 
 all: osc
 
@@ -16,6 +16,13 @@ $(BENCHES): layout
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/sim/logic
 
+# The model's parameters at tt for the self-test's testbench, from the model bench
+tb_params: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/sim/tb_params
+	test -s build/sim/tb_params/spec/model/tt/gatmo_model_params.svh
+	(echo "// Written by make tb_params: the model bench's parameters at tt (1.8 V, 27 C) with cmult extracted"; \
+	 cat build/sim/tb_params/spec/model/tt/gatmo_model_params.svh) > tb/gatmo_model_params.svh
+
 # Period ratio over 200 fixed seeds at tt, outside CI; writes doc/mismatch.md
 mismatch: layout
 	# signoff sim exits 1 when a seed misses a row; mismatch.py reads every run and fails on a void one
@@ -25,6 +32,10 @@ mismatch: layout
 # Each block's shortest bench and start16 at the crossings in benches/crossings.toml, outside CI
 crossings: layout
 	python3 benches/crossings.py --signoff $(SIGNOFF) -j 3
+
+# Datasheet plots from fresh runs at tt on the extracted core, outside CI
+plots: layout
+	python3 doc/plots.py --signoff $(SIGNOFF)
 
 # Self-test logic through the stock OpenROAD flow, slow and fast corners timed with a 5% derate
 flow:

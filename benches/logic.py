@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ["rtl/gatmo_selftest.sv"]
 
 # Top module, its own sources and the figure it prints
-BENCHES = [("selftest_tb", ["tb/macro_stand_in.sv", "tb/selftest_tb.sv"], "failures"),
+BENCHES = [("selftest_tb", ["rtl/gatmo_model.sv", "tb/selftest_tb.sv"], "failures"),
            ("selftest_reset_tb", ["tb/selftest_reset_tb.sv"], "reset_unknown")]
 
 
@@ -24,7 +24,8 @@ def run(command, folder, log):
 
 def bench(top, sources, figure, folder):
     files = [str(ROOT / name) for name in DESIGN + sources]
-    code, text = run(["iverilog", "-g2012", "-o", f"{top}.vvp", "-s", top] + files, folder, f"{top}.compile.log")
+    code, text = run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", f"{top}.vvp", "-s", top] + files,
+                     folder, f"{top}.compile.log")
     if code or re.search(r"(?im)^.*\b(error|sorry)\b", text):
         print(f"logic: {top} does not compile (iverilog exit {code})", file=sys.stderr)
         print(text[-2000:], file=sys.stderr)

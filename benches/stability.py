@@ -1,14 +1,3 @@
-"""Command bench of GATMO's loop gains, on the cmult that signoff gives: drawn and extracted, or
-the schematic under --schematic.
-
-It copies cmult from $SIGNOFF_NETLIST as cmult_open, with five gates moved onto nets of their own
-and brought out as ports: the Gm pair's gates (xg to xgp), the N and P line followers' gates (fx
-to fxg, fr to frg) and the sense inputs of the two cascode OTAs (dn2 to dn2s, dp2 to dp2s).
-benches/stability_loops.spice then closes each loop through an injection source and reads its gain.
-Every other device, and every extracted wire capacitance, stays where it was.
-
-    python3 benches/stability.py    (from the project's root, as signoff runs it)
-"""
 import os
 import re
 import subprocess
@@ -19,6 +8,11 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("bias", "ladder", "wake", "ramp", "comparator_lo", "comparator_hi", "sr_latch")
 OPENED = ("x", "xg", "xgp", "fx", "fxg", "fr", "frg", "dn2", "dn2s", "dp2", "dp2s")
 FIGURES = ("pm_gm_deg", "pm_follower_n_deg", "pm_follower_p_deg", "pm_cas_n_deg", "pm_cas_p_deg")
+
+# LOOP OPENINGS
+# cmult is copied as cmult_open with five gates moved onto nets of their own and brought out as
+# ports, and benches/stability_loops.spice closes each loop through an injection source there.
+# Every other device and every extracted wire capacitance stays where it was.
 
 # Schematic cmult: the instance, the position of the node to open, what it is and what it becomes.
 # Positions count the instance name as 0 (xgm vdd vss xg ...: the pair's input is node 3).

@@ -41,13 +41,34 @@ foreach code 0 1
     reset
     ac dec 20 500 100k
     let phase_err = abs(180*cph(v(vin))/pi + 90)
+    * The grid misses the band edges, where the error is largest, so they are read as well.
+    let err = -1
+    let low_edge = -1
+    let high_edge = -1
     if $code = 0
       meas ac err max phase_err from=6.25k to=62.5k
+      meas ac low_edge find phase_err at=6.25k
+      meas ac high_edge find phase_err at=62.5k
+    else
+      meas ac err max phase_err from=0.78k to=7.8k
+      meas ac low_edge find phase_err at=0.78k
+      meas ac high_edge find phase_err at=7.8k
+    end
+    if low_edge < 0 | high_edge < 0 | err < 0
+      echo "zin: a phase measure failed"
+      quit 1
+    end
+    if low_edge > err
+      let err = low_edge
+    end
+    if high_edge > err
+      let err = high_edge
+    end
+    if $code = 0
       if err > const.worst2
         let const.worst2 = err
       end
     else
-      meas ac err max phase_err from=0.78k to=7.8k
       if err > const.worst16
         let const.worst16 = err
       end

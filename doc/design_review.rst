@@ -59,8 +59,9 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
      - Self-test resolution: one tclk count is 1.6% of N(1), so a code 7% off can pass.
      - high
      - Count both tclk edges and decide with one count of guard band at each end.
-     - logic bench cases at 6.5% and 3%
-     - no (self-test not built)
+     - logic bench cases at 6.5% (codes 4, 9 and 15) and 3% (codes 2 and 12) on the model, the
+       planted fault selftest_guard, and the cosim bench at codes 1 and 2 on transistors
+     - yes
    * - R6
      - Gm loop unstable at high K: near crossover Cplaced is a short and M times Gm drives one
        node. A bench that holds vin with a voltage source hides it.

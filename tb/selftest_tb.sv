@@ -1,4 +1,4 @@
-// Self-checking testbench of gatmo_selftest around the macro stand-in.
+// Self-checking testbench of gatmo_selftest around the real-number model of the macro.
 `timescale 1ns / 1ps
 
 module selftest_tb;
@@ -7,6 +7,8 @@ module selftest_tb;
   localparam real TIMEOUT_US = 256.0;
   localparam real LIMIT_US = 4000.0;
   localparam real POLL_NS = 20.0;
+  localparam real IB = 0.5e-6;
+  localparam real VREF = 1.2;
 
   logic       tclk = 1'b0;
   logic       tclk_running = 1'b1;
@@ -15,6 +17,9 @@ module selftest_tb;
   logic [3:0] k_user = 4'd0;
   logic       en_user = 1'b0;
   logic       en_intact = 1'b1;  // the macro's enable wire, opened to stop clk_out
+  real        period_factor [0:15];  // period of each code against the model's own, set through ib
+  real        ib;
+  logic       ib_open = 1'b0;  // the macro's ib pin left open
 
   logic [3:0] k;
   logic       en;
@@ -28,17 +33,25 @@ module selftest_tb;
   string      history;  // codes the macro has run at, in order
   logic [3:0] history_code;
   realtime    last_osc_rise;
+  realtime    osc_rises [$];
   realtime    started;
   real        expected_us;
+  real        period_m2_us;
 
   gatmo_selftest dut (
     .tclk(tclk), .rst_n(rst_n), .test_en(test_en), .osc_clk(osc_clk), .k_user(k_user), .en_user(en_user),
     .k(k), .en(en), .st_done(st_done), .st_pass(st_pass), .st_fail_code(st_fail_code));
 
-  macro_stand_in macro (.en(en && en_intact), .k(k), .clk_out(osc_clk));
+  gatmo_model macro (.en(en && en_intact), .k(k), .ib(ib), .vref(VREF), .clk_out(osc_clk));
+
+  // A code's period is scaled by lowering or raising ib while that code is applied, because the
+  // model's ramp currents follow ib. The comparator delays do not scale, which leaves the error at
+  // about 0.99 of the factor's.
+  always @*
+    ib = ib_open ? 0.0 : IB / period_factor[k];
 
   // TESTER CLOCK
-  // The phase offset keeps the stand-in's edges off the tclk edges
+  // The phase offset keeps the model's first edges off the tclk edges
   initial begin
     #37;
     forever #(TCLK_HALF_NS) if (tclk_running) tclk = !tclk;
@@ -59,7 +72,10 @@ module selftest_tb;
       history_code = 4'bx;
     end
 
-  always @(posedge osc_clk) last_osc_rise = $realtime;
+  always @(posedge osc_clk) begin
+    last_osc_rise = $realtime;
+    osc_rises.push_back($realtime);
+  end
 
   // TIME LIMIT
   initial begin
@@ -116,15 +132,17 @@ module selftest_tb;
     test_en = 1'b0;
     rst_n = 1'b0;
     en_intact = 1'b1;
+    ib_open = 1'b0;
     k_user = code;
     en_user = enabled;
-    for (int i = 0; i < 16; i++) macro.factor[i] = 1.0;
+    for (int i = 0; i < 16; i++) period_factor[i] = 1.0;
     #2000;
     rst_n = 1'b1;
     history = "";
     if (en === 1'b1) history = $sformatf(" %0d", k);
     history_code = en === 1'b1 ? k : 4'bx;
     #2000;
+    osc_rises.delete();
   endtask
 
   task automatic start_test();
@@ -159,11 +177,13 @@ module selftest_tb;
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b1, 4'd0, steps(1, 15));
-    // The stand-in starts a half period at the old code just before each change
-    expected_us = macro.WAKE_US + 2 * 16.0;
-    for (int m = 3; m <= 16; m++) expected_us += 2 * 8.0 * m - 4.0;
-    expect_between("test time (us)", ($realtime - started) / 1000.0, expected_us, expected_us + 2.0);
-    expect_between("N(1)", dut.step_high / 53.0 + 1.0, 127.0, 129.0);
+    // After the first edge, two periods a code, each M/2 times that at M = 2 within the 5% of the
+    // linearity row. The model finishes a half period at the old code after each change.
+    period_m2_us = (osc_rises[2] - osc_rises[1]) / 1000.0;
+    expected_us = (osc_rises[0] - started) / 1000.0 + 2 * period_m2_us;
+    for (int m = 3; m <= 16; m++) expected_us += (m - 0.25) * period_m2_us;
+    expect_between("test time (us)", ($realtime - started) / 1000.0, 0.95 * expected_us, 1.05 * expected_us);
+    expect_between("N(1)", dut.step_high / 53.0 + 1.0, 2 * period_m2_us / 0.25 - 1.0, 2 * period_m2_us / 0.25 + 1.0);
     expect_bits("limit_high at M = 16", dut.limit_high, 16 * dut.step_high);
     expect_bits("limit_low at M = 16", dut.limit_low, 16 * dut.step_low);
     expect_bits("k when done", k, 4'd15);
@@ -174,60 +194,60 @@ module selftest_tb;
 
     // Uniform period errors, which the ratio does not see
     start_case("slow by 20%");
-    for (int i = 0; i < 16; i++) macro.factor[i] = 1.2;
+    for (int i = 0; i < 16; i++) period_factor[i] = 1.2;
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b1, 4'd0, steps(1, 15));
 
     start_case("fast by 20%");
-    for (int i = 0; i < 16; i++) macro.factor[i] = 0.8;
+    for (int i = 0; i < 16; i++) period_factor[i] = 0.8;
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b1, 4'd0, steps(1, 15));
 
     // One code 6.5% off
     start_case("code 9 long by 6.5%");
-    macro.factor[9] = 1.065;
+    period_factor[9] = 1.065;
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd9, steps(1, 9));
 
     start_case("code 15 long by 6.5%");
-    macro.factor[15] = 1.065;
+    period_factor[15] = 1.065;
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd15, steps(1, 15));
 
     start_case("code 4 short by 6.5%");
-    macro.factor[4] = 0.935;
+    period_factor[4] = 0.935;
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd4, steps(1, 4));
 
     // One code 3% off
     start_case("code 12 long by 3%");
-    macro.factor[12] = 1.03;
+    period_factor[12] = 1.03;
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b1, 4'd0, steps(1, 15));
 
     start_case("code 2 short by 3%");
-    macro.factor[2] = 0.97;
+    period_factor[2] = 0.97;
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b1, 4'd0, steps(1, 15));
 
     // Two codes off
     start_case("codes 5 and 11 off by 7%");
-    macro.factor[5] = 0.93;
-    macro.factor[11] = 1.07;
+    period_factor[5] = 0.93;
+    period_factor[11] = 1.07;
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd5, steps(1, 5));
 
     // N(1) is the reference, so an error at code 1 shows at code 2
     start_case("code 1 short by 7%");
-    macro.factor[1] = 0.93;
+    period_factor[1] = 0.93;
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd2, steps(1, 2));
@@ -235,6 +255,13 @@ module selftest_tb;
     // clk_out stopping
     start_case("clk_out never starts");
     en_intact = 1'b0;
+    start_test();
+    wait_done(LIMIT_US);
+    expect_outcome(1'b0, 4'd1, steps(1, 1));
+    expect_timeout(started);
+
+    start_case("ib open");
+    ib_open = 1'b1;
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd1, steps(1, 1));

@@ -15,6 +15,8 @@ K times the capacitor current from the top plate vin. Active cascodes hold the O
 continuous-time comparators, an SR latch with a C-element on its outputs and the ramp's steered
 current sources close the oscillator.
 
+The datasheet, with every row at each corner and the main curves, is doc/datasheet.md.
+
 ## Block diagram
 
 ```
@@ -74,8 +76,8 @@ and ff_hot (1.98 V, 85 C, low). Each cell gives schematic / extracted.
 | supply current at M = 16 (uA) | 80 at tt | 75.96 / 75.35 | 82.15 / 80.77 | 71.29 / 71.16 | osc |
 | vin jump for a 50 mV vdd step (mV) | 4 (own row) | 0.87 / 2.07 | 3.91 / **6.32** | 0.79 / 0.28 | osc |
 | x overshoot after a reversal (%) | 25 (own row) | **163.9 / 188.3** | **195.6 / 227.1** | **144.9 / 164.9** | osc |
-| impedance phase error, M = 2 (deg) | 10 | 3.63 / 3.60 | 2.53 / 2.58 | 5.50 / 5.45 | zin |
-| impedance phase error, M = 16 (deg) | 10 | 3.51 / 3.57 | 3.32 / 3.38 | 3.88 / 3.85 | zin |
+| impedance phase error, M = 2 (deg) | 10 | 3.66 / 3.63 | 2.80 / 2.85 | 5.55 / 5.49 | zin |
+| impedance phase error, M = 16 (deg) | 10 | 3.82 / 3.89 | 3.63 / 3.69 | 3.93 / 3.97 | zin |
 | reversal step, worst of M = 2 and 16 (mV) | 20 | 15.41 / 15.58 | 13.06 / 13.20 | 17.62 / 17.79 | reversal |
 | comparator_lo delay, 20 mV step (us) | 0.15 | 0.023 | 0.023 | 0.023 | comparator |
 | comparator_hi delay, 20 mV step (us) | 0.15 | 0.044 | 0.058 | 0.042 | comparator |
@@ -107,8 +109,7 @@ signoff/gatmo.toml stability --corner tt,ss_cold,ff_hot --samples 10`).
 cmult is drawn by layout/cmult.tcl on the kit's device generators (16,191 um2, doc/cmult_layout.png).
 KLayout and Magic DRC are clean and Netgen LVS matches (`signoff run signoff/cmult.toml`).
 
-Rows still open, with their best figures and reasons, are listed in `signoff/pending`, as is
-every part not built yet (the d_cosim bench and the datasheet). The attempts behind each open row
+Rows still open, with their best figures and reasons, are listed in `signoff/pending`. The attempts behind each open row
 are in doc/failures.md, and the review cases in doc/design_review.rst.
 
 ## Model
@@ -150,11 +151,19 @@ first failing code. A clock that stops for 1024 tester cycles (256 us) fails the
 | k[3:0], en | output | to the macro |
 | st_done, st_pass, st_fail_code[3:0] | output | flags, read while test_en is high |
 
-At nominal periods the test takes the wake and two periods a code, about 2.17 ms. The logic is
-about 980 cells after Yosys synthesis. `make logic` runs its two Icarus benches on RTL
-(`logic` bench of signoff/gatmo.toml): a self-checking bench on a behavioural stand-in of the
-macro (healthy, 6.5% and 3% off, two codes off, clock stopped, tester clock missing, reset and
-test mode dropped midway) and a reset test that fails on any unknown output.
+The test takes the wake and two periods a code, 2.11 ms on the model at tt. The logic is about
+980 cells after Yosys synthesis. `make logic` runs its two Icarus benches on RTL (`logic` bench of
+signoff/gatmo.toml). The self-checking bench runs the self-test on the real-number model with its
+tt parameters (tb/gatmo_model_params.svh, written by `make tb_params`), through a healthy run, codes
+6.5% and 3% off, two codes off, ib open, clk_out stopped, a missing tester clock, and reset and test
+mode dropped midway. A code is put off by scaling ib while that code is applied. The reset test
+fails on any unknown output.
+
+The `cosim` bench runs the same logic in Icarus inside ngspice (d_cosim) on the transistor macro,
+through codes 1 and 2, at every corner. It checks that each code change follows the edge that ends
+a measurement and that the verdict at code 2 agrees with the periods that ngspice measures. It
+passes at tt, ss_cold and ff_hot, with T(M=3)/T(M=2) of 1.504, 1.499 and 1.499 (`signoff sim
+signoff/gatmo.toml cosim --corner tt,ss_cold,ff_hot`, cmult extracted).
 
 flow/run.sh takes gatmo_selftest through the stock OpenROAD flow on sky130hd (`make flow`, or
 the `flow` bench). Timed at the slow and fast Liberty corners with a 5% derate, the routed block
@@ -177,12 +186,15 @@ On a fresh machine, two commands do all of it:
 stability bench's loop openings, the report generators) and then `signoff run signoff/cmult.toml`
 and `signoff run signoff/gatmo.toml`, whole. `make layout` draws cmult into build/gds.
 `make BENCH` runs one bench at tt (osc, zin, reversal, comparator, stability, startup, pd, tempco,
-codes, ramp). Outside CI, `make mismatch` runs the osc bench over 200 fixed seeds and writes
+codes, ramp, cosim). Outside CI, `make mismatch` runs the osc bench over 200 fixed seeds and writes
 doc/mismatch.md, and `make crossings` runs each block's shortest bench at the crossings of
-benches/crossings.toml and writes doc/crossings.md. `make clean` removes `build/`.
+benches/crossings.toml and writes doc/crossings.md. `make tb_params` rewrites the model's tt
+parameters for the self-test's testbench from the model bench. `make plots` draws the datasheet plots in doc/
+(period against code, the M = 2 triangle, the impedance phase) from fresh runs at tt on the extracted
+core in about 9 minutes on three cores, and prints the figures plotted. `make clean` removes `build/`.
 
-Run times on one ngspice thread, extracted core at tt: osc about 3 min, codes and tempco about
-2 min each, stability 20 s, the others under 30 s. The 200-seed mismatch run takes about 110
+Run times on one ngspice thread, extracted core at tt: cosim about 4 min, osc about 3 min, codes
+and tempco about 2 min each, stability 20 s, the others under 30 s. The 200-seed mismatch run takes about 110
 minutes on six cores. The CI run (`.ci/run` on a clean clone) took 14 min 17 s on eight cores.
 
 ## Layout of the repository
@@ -192,9 +204,9 @@ minutes on six cores. The CI run (`.ci/run` on a clean clone) took 14 min 17 s o
 | circuits/ | one SPICE subcircuit a block; out_mirror.spice is written by out_mirror.py |
 | rtl/ | the self-test logic and the real-number model in SystemVerilog |
 | flow/ | the OpenROAD set-up and script for the self-test logic |
-| tb/ | its Icarus benches and the behavioural macro they run on |
-| benches/ | ngspice decks, the stability command bench, the mismatch and crossings report writers |
+| tb/ | the self-test's Icarus benches, its d_cosim wrapper, and the model's tt parameters (written by `make tb_params`) |
+| benches/ | ngspice decks, the command benches (stability, model, agreement, cosim, logic, flow), the mismatch and crossings report writers |
 | layout/ | cmult.tcl (Magic) and png.py, which draws doc/cmult_layout.png |
 | signoff/ | gatmo.toml, cmult.toml, the locked limits and the pending list |
 | tests/ | the project's own tests, planted faults in tests/faults/ |
-| doc/ | design_review.rst, failures.md, mismatch.md, crossings.md, the layout plot |
+| doc/ | datasheet.md, design_review.rst, failures.md, mismatch.md, crossings.md, plots.py and the PNG plots it writes, the layout plot |

@@ -111,3 +111,5 @@ Attempt 3 removes the nominal delta, and with it the first-order part and the up
 **Temperature bench too short at ss_cold.** tempco found no third rising edge at ss_cold once the Out1 trim had lengthened the periods (period at M = 8 near 76 us at -40 C). Its transient runs 220 us now instead of 160 us.
 
 **Stability bench operating point in one seed.** Over ten seeds at tt, seed 6 printed a Gm loop margin of 0 deg at K = 1 with the ramp's current in x. ngspice had not found the operating point (gmin and source stepping both failed), and the measure kept its old crossover. The bench had flagged the run as failed from ngspice's errors, so the row would have failed rather than passed. With 1000 DC iterations (itl1) the same seed converges and gives 65.0 deg, as it does with gmin at 1e-15. Raising the source-stepping count (itl6) as well broke the nominal run at ss_cold, and a 1 Tohm shunt on every node broke it too, so only itl1 was kept.
+
+**Impedance phase read short of the band edges.** The zin bench took the largest phase error over its AC points (20 a decade from 500 Hz), and the points nearest the band's top edge are 56.2 kHz at M = 2 and 7.08 kHz at M = 16, where the error is still rising. At tt on the extracted core, with the top plate at 0.5 V, it read 2.83 and 3.44 deg against 3.13 and 3.77 deg at the edges. The bench now also reads the error at both edges of each band, by interpolation, and takes the worst. Every corner moved by up to 0.32 deg (3.89 deg at M = 16, tt), against the 10 deg of rows phase_m2 and phase_m16.
