@@ -195,7 +195,7 @@ core in about 9 minutes on three cores, and prints the figures plotted. `make cl
 
 Run times on one ngspice thread, extracted core at tt: cosim about 4 min, osc about 3 min, codes
 and tempco about 2 min each, stability 20 s, the others under 30 s. The 200-seed mismatch run takes about 110
-minutes on six cores. The CI run (`.ci/run` on a clean clone) took 14 min 17 s on eight cores.
+minutes on six cores. The CI run (`.ci/run` on a clean clone of commit 52d4ef5) took 23 min 4 s on eight cores.
 
 ## Layout of the repository
 
