@@ -17,6 +17,11 @@ GUARD_COUNTS = 2  # the logic's guard band and the quantisation of each count, i
 ERRORS = re.compile(r"^\s*(error|fatal)\b(?!: measure)|cosim.*(error|fail)", re.I | re.M)
 
 
+def periods(run):
+    """Periods at M = 2 and M = 3 between the edges that bound the self-test's two measurements."""
+    return run["rise3"] - run["rise2"], run["rise5"] - run["rise4"]
+
+
 def judge(run):
     """Each way the self-test's steps and verdict at codes 1 and 2 differ from the macro's own edges."""
     misses = []
@@ -27,8 +32,7 @@ def judge(run):
         misses.append(f"clk_out rose only {sum(edge >= 0 for edge in edges)} times")
         return misses
 
-    period_m2 = edges[2] - edges[1]
-    period_m3 = edges[4] - edges[3]
+    period_m2, period_m3 = periods(run)
     deviation = abs(period_m3 / (1.5 * period_m2) - 1)
     band = GUARD_COUNTS * (TCLK / 2) * (1 / period_m2 + 1 / period_m3)
     failed_at = int(run["fail_code_end"]) if run["done_at"] >= 0 else 0
@@ -90,8 +94,7 @@ def main():
     for miss in misses:
         print(f"cosim: {miss}", file=sys.stderr)
     if min(run[f"rise{n}"] for n in range(1, 6)) >= 0:
-        period_m2 = run["rise3"] - run["rise2"]
-        period_m3 = run["rise5"] - run["rise4"]
+        period_m2, period_m3 = periods(run)
         print(f"period_m2_us = {period_m2 * 1e6:.5g}")
         print(f"period_m3_us = {period_m3 * 1e6:.5g}")
         print(f"ratio_m3 = {period_m3 / period_m2:.5g}")

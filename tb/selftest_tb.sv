@@ -32,7 +32,6 @@ module selftest_tb;
   string      case_name;
   string      history;  // codes the macro has run at, in order
   logic [3:0] history_code;
-  realtime    last_osc_rise;
   realtime    osc_rises [$];
   realtime    started;
   real        expected_us;
@@ -72,10 +71,7 @@ module selftest_tb;
       history_code = 4'bx;
     end
 
-  always @(posedge osc_clk) begin
-    last_osc_rise = $realtime;
-    osc_rises.push_back($realtime);
-  end
+  always @(posedge osc_clk) osc_rises.push_back($realtime);
 
   // TIME LIMIT
   initial begin
@@ -183,7 +179,8 @@ module selftest_tb;
     expected_us = (osc_rises[0] - started) / 1000.0 + 2 * period_m2_us;
     for (int m = 3; m <= 16; m++) expected_us += (m - 0.25) * period_m2_us;
     expect_between("test time (us)", ($realtime - started) / 1000.0, 0.95 * expected_us, 1.05 * expected_us);
-    expect_between("N(1)", dut.step_high / 53.0 + 1.0, 2 * period_m2_us / 0.25 - 1.0, 2 * period_m2_us / 0.25 + 1.0);
+    expect_between("N(1)", dut.step_high / 53.0 + 1.0, period_m2_us * 1000.0 / TCLK_HALF_NS - 1.0,
+                   period_m2_us * 1000.0 / TCLK_HALF_NS + 1.0);
     expect_bits("limit_high at M = 16", dut.limit_high, 16 * dut.step_high);
     expect_bits("limit_low at M = 16", dut.limit_low, 16 * dut.step_low);
     expect_bits("k when done", k, 4'd15);
@@ -273,7 +270,7 @@ module selftest_tb;
     en_intact = 1'b0;
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd7, steps(1, 7));
-    expect_timeout(last_osc_rise);
+    expect_timeout(osc_rises[$]);
 
     start_case("clk_out stops while code 10 is measured");
     start_test();
@@ -282,7 +279,7 @@ module selftest_tb;
     en_intact = 1'b0;
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd10, steps(1, 10));
-    expect_timeout(last_osc_rise);
+    expect_timeout(osc_rises[$]);
 
     // Missing tester clock
     start_case("no tester clock", 4'd5);
