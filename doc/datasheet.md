@@ -44,9 +44,9 @@ With en low the ib path is open, both plates of Cplaced are held, the bias, ladd
 comparators are off and clk_out is low. The power-down current is 0.92 nA at tt and 1.76 nA at
 ff_hot on the extracted core (`pd` bench).
 
-When en rises the bias starts within 0.54 us (0.59 us at ss_cold, `startup` bench). The wake
+When en rises the bias starts within 0.54 us (0.59 us at ss_cold, `startup` bench, schematic). The wake
 timer then holds the plates together at the lower threshold while the multiplier's loops settle,
-and releases them 9.1 us after en (model block run at tt). clk_out rises at the release and the
+and releases them 9.1 us after en (the `model` bench's wake run at tt, schematic). clk_out rises at the release and the
 first up-ramp starts from the lower threshold, so the first period is within 1.8% of the settled
 one at M = 2 and M = 16 at every corner (`osc` bench).
 
@@ -165,8 +165,9 @@ a 5% derate (`flow` bench).
 | unknown outputs after reset | 0 | 0 | logic |
 | d_cosim on transistors, codes 1 and 2, every corner | 0 | 0 at tt, ss_cold and ff_hot | cosim |
 
-On transistors at codes 1 and 2 the periods measured by ngspice give T(M=3)/T(M=2) of 1.504 at
-tt, 1.499 at ss_cold and 1.499 at ff_hot, and the self-test passes both codes at each corner.
+On transistors at codes 1 and 2 (`cosim` bench, cmult extracted) the periods measured by ngspice
+give T(M=3)/T(M=2) of 1.504 at tt, 1.499 at ss_cold and 1.499 at ff_hot, and the self-test passes
+both codes at each corner.
 
 The limit is exact on the side that the guard band protects, so no code more than 6% off can
 pass. On the other side the counts are quantised to half a tester-clock cycle and the guard band
