@@ -2,9 +2,9 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/gatmo.toml
-BENCHES := osc zin reversal comparator stability startup pd tempco codes ramp cosim
+BENCHES := osc zin reversal comparator stability startup pd tempco codes ramp cosim poweron
 
-.PHONY: all test unit signoff clean netlists layout mismatch crossings plots logic flow tb_params $(BENCHES)
+.PHONY: all test unit signoff clean netlists layout offset mismatch crossings plots logic flow tb_params $(BENCHES)
 
 all: osc
 
@@ -23,11 +23,18 @@ tb_params: layout
 	(echo "// Written by make tb_params: the model bench's parameters at tt (1.8 V, 27 C) with cmult extracted"; \
 	 cat build/sim/tb_params/spec/model/tt/gatmo_model_params.svh) > tb/gatmo_model_params.svh
 
-# Period ratio over 200 fixed seeds at tt, outside CI; writes doc/mismatch.md
-mismatch: layout
+# DC current into the held top plate over 200 fixed seeds at tt, outside CI; the bench reads device
+# currents, so it runs on the schematic
+offset:
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --schematic --samples 200 -j 6 --out build/offset
+	python3 benches/offset.py build/offset > build/offset/offset.md
+
+# Period ratio over 200 fixed seeds at tt, outside CI, and the offset run; writes doc/mismatch.md
+mismatch: layout offset
 	# signoff sim exits 1 when a seed misses a row; mismatch.py reads every run and fails on a void one
 	-$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 200 -j 6 --out build/mismatch
-	python3 benches/mismatch.py build/mismatch > doc/mismatch.md
+	python3 benches/mismatch.py build/mismatch > build/mismatch/mismatch.md
+	cat build/mismatch/mismatch.md build/offset/offset.md > doc/mismatch.md
 
 # Each block's shortest bench and start16 at the crossings in benches/crossings.toml, outside CI
 crossings: layout

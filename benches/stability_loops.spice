@@ -1,5 +1,6 @@
 * GATMO loop gains: the Gm loop at six codes at balance and under the ramp's current, the follower
-* and cascode loops at K = 1 and 15. Included by benches/stability.py after cmult_open.
+* loops at K = 1, 3, 5, 7 and 15 and the cascode loops at K = 1 and 15. Included by benches/stability.py
+* after cmult_open.
 
 
 * CONVERGENCE
@@ -105,7 +106,7 @@ alterparam ix = 0
 
 * FOLLOWER LOOPS
 foreach side 1 2
-  foreach k 1 15
+  foreach k 1 3 5 7 15
     alterparam code = $k
     if $side = 1
       alterparam avn = 1

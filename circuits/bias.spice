@@ -11,12 +11,12 @@ Cw_onb onb vss 5f $ wire
 * IB INPUT
 Xib_switch ib on ngate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 mV drop on, 10 pA off at ff_hot
 Xin_cas ngate ncas in_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input copy of the output cascode
-Xin in_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit, 0.5 uA in weak inversion, 45 fF of gate
+Xin in_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ nmos unit, 0.5 uA in weak inversion, 16 um2: the multiplier's fold current is a small remainder of its copies
 Cw_ngate ngate vss 5f $ wire
 
 * CASCODE BIAS
 * Both cascode lines are copied forward from ngate, so no loop can rest at zero current.
-Xpcas_sink pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+Xpcas_sink pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ nmos unit
 Xpcas_diode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow diode, pmos unit drain held 0.2 V below vdd
 Xncas_source ncas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the narrow diode
 Xncas_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow diode, nmos unit drain held at 0.13 V
@@ -24,41 +24,41 @@ Cw_pcas pcas vss 5f $ wire
 Cw_ncas ncas vss 5f $ wire
 
 * PMOS REFERENCE
-Xpref_n1 pref_nx ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two nmos units, 1 uA to slew pgate
-Xpref_n2 pref_nx ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpref_n1 pref_nx ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ two nmos units, 1 uA to slew pgate
+Xpref_n2 pref_nx ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 Xpref_nc1 pgate ncas pref_nx vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos cascode
 Xpref_nc2 pgate ncas pref_nx vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpref_pc1 pgate pcas pref_px vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos cascode
 Xpref_pc2 pgate pcas pref_px vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpref_p1 pref_px pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit, 0.5 uA, 1.26 V of vsg at ss_cold
-Xpref_p2 pref_px pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpref_p1 pref_px pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ pmos unit, 0.5 uA, 1.26 V of vsg at ss_cold
+Xpref_p2 pref_px pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 Cw_pgate pgate vss 5f $ wire
 
 * NMOS OUTPUTS
-Xcmp_lo_n1 cmp_lo_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
-Xcmp_lo_n2 cmp_lo_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmp_lo_n1 cmp_lo_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ nmos unit
+Xcmp_lo_n2 cmp_lo_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 Xcmp_lo_c1 i_cmp_lo ncas cmp_lo_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos cascode, in saturation from 0.3 V
 Xcmp_lo_c2 i_cmp_lo ncas cmp_lo_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xramp_snk_n ramp_snk_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+Xramp_snk_n ramp_snk_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ nmos unit
 Xramp_snk_c i_ramp_snk ncas ramp_snk_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos cascode
-Xcmult_snk_n1 cmult_snk_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
-Xcmult_snk_n2 cmult_snk_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmult_snk_n1 cmult_snk_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ nmos unit
+Xcmult_snk_n2 cmult_snk_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 Xcmult_snk_c1 i_cmult_snk ncas cmult_snk_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos cascode
 Xcmult_snk_c2 i_cmult_snk ncas cmult_snk_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS OUTPUTS
-Xcmp_hi_p1 cmp_hi_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit
-Xcmp_hi_p2 cmp_hi_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmp_hi_p1 cmp_hi_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ pmos unit
+Xcmp_hi_p2 cmp_hi_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 Xcmp_hi_c1 i_cmp_hi pcas cmp_hi_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos cascode, in saturation up to 1.2 V at ss_cold
 Xcmp_hi_c2 i_cmp_hi pcas cmp_hi_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xramp_src_p ramp_src_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit
+Xramp_src_p ramp_src_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ pmos unit
 Xramp_src_c i_ramp_src pcas ramp_src_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos cascode
-Xcmult_src_p1 cmult_src_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit
-Xcmult_src_p2 cmult_src_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmult_src_p1 cmult_src_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ pmos unit
+Xcmult_src_p2 cmult_src_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 Xcmult_src_c1 i_cmult_src pcas cmult_src_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos cascode
 Xcmult_src_c2 i_cmult_src pcas cmult_src_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwake_p1 wake_y pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series for half the unit current
-Xwake_p2 wake_x pgate wake_y vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xwake_p1 wake_y pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ two units in series for half the unit current
+Xwake_p2 wake_x pgate wake_y vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 Xwake_c i_wake pcas wake_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos cascode
 
 * POWER-DOWN CLAMPS

@@ -32,12 +32,12 @@ xrz5 lz4 nc vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcc nc vref nc vss sky130_fd_pr__nfet_01v8 w=10 l=10.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 pF in inversion, zero at 500 kHz
 
 * COMPENSATION
-xcx0 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Cx 5.2 pF in six fingers, channel on x so it stays in inversion from 0 V
-xcx1 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx2 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx3 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx4 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcx5 x vcap x vss sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcx0 x vcap x vss sky130_fd_pr__nfet_01v8 w=10.8 l=9.5 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ Cx 5.6 pF in six fingers, channel on x so it stays in inversion from 0 V
+xcx1 x vcap x vss sky130_fd_pr__nfet_01v8 w=10.8 l=9.5 ad=3.132 as=3.132 pd=22.18 ps=22.18
+xcx2 x vcap x vss sky130_fd_pr__nfet_01v8 w=10.8 l=9.5 ad=3.132 as=3.132 pd=22.18 ps=22.18
+xcx3 x vcap x vss sky130_fd_pr__nfet_01v8 w=10.8 l=9.5 ad=3.132 as=3.132 pd=22.18 ps=22.18
+xcx4 x vcap x vss sky130_fd_pr__nfet_01v8 w=10.8 l=9.5 ad=3.132 as=3.132 pd=22.18 ps=22.18
+xcx5 x vcap x vss sky130_fd_pr__nfet_01v8 w=10.8 l=9.5 ad=3.132 as=3.132 pd=22.18 ps=22.18
 
 * QUIET LINES
 * The lag capacitor and the reference filter return to vref, whose own source holds them. Cx

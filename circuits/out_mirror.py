@@ -16,13 +16,17 @@ def mos(name, d, g, s, b, w, l, note=""):
 # SIZES
 SIDES = {  # gate line, rail, unit w and l, master w and l, drain node, cascode gate, master node, follower gate
     "n": ("gn", "vss", 8, 2, 7, 1, "dn2", "vcn", "fx", "fxg"),
-    "p": ("gp", "vdd", 4, 6, 2, 3, "dp2", "vcp", "fr", "frg"),
+    "p": ("gp", "vdd", 5.6, 8.4, 2, 3, "dp2", "vcp", "fr", "frg"),
 }
 UNIT_NOTE = {"n": "16 um2 unit, 2.3% current sigma at the K = 15 current",
-             "p": "24 um2 unit, 2.2% current sigma at the K = 15 current"}
+             "p": "47 um2 unit, since the PMOS Out1's error set most of the DC current into vin"}
 MASTER_NOTE = {"n": "short master at 2.3 times the unit's current density, so its drain-current lag stays above the line pole",
                "p": "short master at 4 times the unit's current density, and the unit's W/L, so gp leaves fr 0.18 V below vdd at ff_hot"}
-W1 = {"n": 7.64, "p": 3.65}  # Out1 narrower: Out2/Out1 = K(1 + eps), eps about 0.06 on average, split so that the two halves of Out2 carry equal standing current at K = 15 (no DC current into vin)
+W1 = {"n": 7.03, "p": 5.11}  # Out1 narrower: Out2/Out1 = K(1 + eps), eps about 0.06 on average, split so that the two halves of Out2 carry equal standing current at K = 15 (no DC current into vin)
+# Unit widths of groups 1, 2 and 4; group 8 has the full unit. Out1's NMOS stack and the single PMOS
+# unit gain more against a unit at the higher current of the low codes, so the groups that run alone
+# there are narrower: group 1 sets M = 2 against M = 16, groups 2 and 4 the line through M = 3 and 5.
+W_GROUP = {"n": (7.21, 7.68, 7.84), "p": (5.05, 5.38, 5.49)}
 # M/2 masters at every code: a half master always on, half a master with k0 and 1, 2 and 4 with k1 to k3,
 # so D = I_fold/(M/2) and G = M*Gm/(M/2) is the same at every code
 MASTERS = [("", 0.5), ("e0", 0.5), ("e1", 1), ("e2", 1), ("e2", 1), ("e3", 1), ("e3", 1), ("e3", 1), ("e3", 1)]
@@ -44,12 +48,21 @@ def side(key):
         gate = f"{line}m{enable[1]}" if enable else line
         out.append(mos(f"xm{key}{i}", master, gate, rail, rail, mw * share, ml, MASTER_NOTE[key] if i == 0 else ""))
     out += ["", f"* {name} OUT1"]
-    out.append(mos(f"xo1{key}", f"o1{key}d", line, rail, rail, W1[key], l, UNIT_NOTE[key]))
+    if key == "n":
+        for string in range(2):
+            middle = f"o1{key}m{string}"
+            out.append(mos(f"xo1{key}{2 * string}", middle, line, rail, rail, W1[key], l,
+                           "two strings of two units: the unit's W/L at four times its area" if string == 0 else ""))
+            out.append(mos(f"xo1{key}{2 * string + 1}", f"o1{key}d", line, middle, rail, W1[key], l))
+    else:
+        out.append(mos(f"xo1{key}0", f"o1{key}d", line, rail, rail, W1[key], l, UNIT_NOTE[key]))
     out.append(mos(f"xo1{key}c", "x", vc, f"o1{key}d", rail, 1, 0.5, "unit cascode, same density as the Out2 cascodes"))
     out += ["", f"* {name} OUT2"]
     for g, size in enumerate(GROUPS):
         for u in range(size):
-            out.append(mos(f"x{key}{g}{u}", drain, f"{line}{g}", rail, rail, w, l, f"group {size}" if u == 0 else ""))
+            width = W_GROUP[key][g] if g < 3 else w
+            note = f"group {size}"
+            out.append(mos(f"x{key}{g}{u}", drain, f"{line}{g}", rail, rail, width, l, note if u == 0 else ""))
         for u in range(size):
             out.append(mos(f"x{key}c{g}{u}", "vin", f"c{key}{g}", drain, rail, 1, 0.5,
                            "narrow cascode for each unit: 1 um of drain on vin" if g == u == 0 else ""))
@@ -85,12 +98,14 @@ def lines():
         out.append(mos(f"xf{key}", "vdd", follower, line, "vss", 40, 0.5, "line follower, weak inversion"))
         out.append(mos(f"xi{key}", line, "isrc", "vss", "vss", 28, 2, "14 uA, line pole near 40 MHz with all 24 gates on it"))
     out += ["", "* MASTER-NODE CAPACITORS",
-            "* The follower loops need a slower master node once eight masters share the fold current. fx takes an",
-            "* nfet switched in with group 8: its channel sits on e3b, at 0 V with the group on, so it is in",
-            "* inversion then and off otherwise. fr sits within 0.4 V of vdd, where no MOS capacitor can be",
-            "* inverted, so a pfet in its own well on fr runs in accumulation with its gate on vdd, always on."]
-    out.append(f"xcmn e3b fx e3b vss {NFET} w=3.3 l=3 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ 0.1 pF")
-    out.append(f"xcmp fr vdd fr fr {PFET} w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.25 to 0.3 pF over fr's range, referred to vdd like the PMOS half")
+            "* The follower loops need a slower master node once four or more masters share the fold current. fx",
+            "* takes an nfet switched in with group 4 and one with group 8: each channel sits on its group's eNb,",
+            "* at 0 V with the group on, so it is in inversion then and off otherwise. fr sits within 0.4 V of vdd,",
+            "* where no MOS capacitor can be inverted, so a pfet in its own well on fr runs in accumulation with its",
+            "* gate on vdd, always on."]
+    out.append(f"xcmn e3b fx e3b vss {NFET} w=3.3 l=3 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ 0.1 pF with group 8")
+    out.append(f"xcmn4 e2b fx e2b vss {NFET} w=3.3 l=1.5 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ 0.05 pF with group 4")
+    out.append(f"xcmp fr vdd fr fr {PFET} w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.2 pF over fr's range, referred to vdd like the PMOS half")
     out += ["", "* POWER-DOWN CLAMPS"]
     out.append(mos("xfrclamp", "fr", "onb", "vss", "vss", 0.42, 0.15))
     out.append(mos("xfxclamp", "fx", "onb", "vss", "vss", 0.42, 0.15))

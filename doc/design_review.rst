@@ -7,7 +7,12 @@ of the plan gave five more cases (C1 to C5). The first build was then read block
 waveforms re-run, which gave ten cases (L1 to L10). The redesign of the multiplier that answers
 them was reviewed before it was built by one reviewer who had only the specification and the
 change; that review worked cases through the change with hand calculation, single-device runs of
-the kit's models and a linear model of the loop, and gave six faults (M1 to M6).
+the kit's models and a linear model of the loop, and gave six faults (M1 to M6). The second build
+was run from a clean clone and its logs, records and netlists read seed by seed, with a supply ramped
+from 0 V under en, which gave seven cases (S1 to S7). The third build's change to the multiplier and
+its bias (larger current units, a lower master current, Out1 as two NMOS strings, larger PMOS output
+units) was reviewed before it was built by one reviewer who had only the specification and the
+change and ran the schematic at three corners and over ten seeds; it gave nine cases (N1 to N9).
 
 Severity is *high* where the case breaks a binding row and *medium* where it eats most of a margin.
 "Exists" says whether the covering test or run is in the project now.
@@ -238,6 +243,125 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
      - No OTA capacitors: the OTA tails run at 0.125 uA.
      - stability, rows stability_cascode_n/p
      - yes
+
+   * - S1
+     - Ratio over mismatch: 22 of 200 seeds outside 7.52 to 8.48, sigma 4.1%. Out1's unit error
+       reaches vin times K on an Out2 standing current four times IB, and the masters' current
+       (1.75 uA) had a sigma near 0.4 uA.
+     - high
+     - gm_core units at four times the area and bias units at twice, so the masters' sigma fell
+       to 0.19 (N) and 0.26 uA (P); masters at 3 uA in all, so Out2 carries 1.7 uA a side at
+       K = 15; NMOS Out1 as two strings of two; PMOS output units at 47 um2. The DC bench gives
+       0.065·IB rms at K = 15 against 0.119·IB before (doc/mismatch.md, doc/failures.md).
+     - offset bench (make offset); make mismatch (doc/mismatch.md); row period_ratio over ten seeds
+     - yes
+   * - S2
+     - Supply current over seeds: ten seeds spanned 69.9 to 80.9 uA at M = 16.
+     - high
+     - Lower standing currents (Out2 and masters) bring the nominal to 66 uA at tt.
+     - own row supply_current_mismatch (ten seeds); make mismatch gives the spread over 200
+     - yes
+   * - S3
+     - The self-test's certain-pass band at M = 16 (4.2%) was narrower than three sigma of the ratio.
+     - medium
+     - S1's sigma; the mismatch record counts the seeds whose periods the self-test's inequality
+       fails at code 15.
+     - make mismatch (doc/mismatch.md)
+     - yes
+   * - S4
+     - The model reads 0.86 to 0.95% short at M = 2 at every corner: a term is missing.
+     - medium
+     - Open: taken up with the trim mode, whose model work changes the same terms. The agreement
+       row (2%) holds.
+     - agreement bench, row model_agreement
+     - yes
+   * - S5
+     - T(M=2) at ss_cold was 19.14 us against the 19.2 us of row period_m2.
+     - high
+     - The group-1 unit is 8% narrower than the others, which takes back the extra gain that the
+       NMOS Out1 stack has at the M = 2 current; 18.72 us at ss_cold on the drawn core, 2.5%
+       inside the row.
+     - osc at ss_cold, row period_m2
+     - yes
+   * - S6
+     - x_overshoot is 165 to 227% (lag-lead, 1/alpha); supply_step is 6.3 mV at ss_cold.
+     - medium
+     - x_overshoot: analysis and three records in doc/failures.md, kept open as out of reach on
+       this compensation. supply_step: a node-by-node reading and three more attempts on the new
+       units, kept open with its best figure.
+     - osc, own rows x_overshoot and supply_step (pending)
+     - yes
+   * - S7
+     - With en high while the supply ramps from 0 V, ready rose with the supply and the first
+       period was 52 to 70% short.
+     - high
+     - The wake capacitor stands between vdd and its ramp node, empty in power-down and at
+       power-on, so the wake always runs in full.
+     - poweron bench, own rows poweron_first_m2 and poweron_first_m16 at every corner
+     - yes
+   * - N1
+     - Bias start-up took 2.3 to 2.6 us with every bias unit at four times the area (nine 32 um2
+       gates on each of ngate and pgate, charged by 0.5 and 1 uA).
+     - high
+     - Bias units at twice the area: 1.0 to 1.2 us.
+     - startup at three corners, row bias_startup
+     - yes
+   * - N2
+     - The NMOS follower loop had 41.6 deg at K = 7 and 43.1 deg at K = 15 at ss_cold; the bench
+       read the followers at K = 1 and 15 only, and fx's capacitor came in with group 8 alone.
+     - high
+     - 0.1 pF on fx with group 8 and 0.05 pF with group 4; the bench sweeps the followers at
+       K = 1, 3, 5, 7 and 15.
+     - stability, rows stability_follower_n and stability_follower_p
+     - yes
+   * - N3
+     - Nominal ratio 7.66 at tt (-4.3%): the NMOS stack gains 9% over a unit at K = 1 against 5%
+       at K = 15.
+     - medium
+     - The narrower group-1 unit (S5): 7.95 at tt on the drawn core.
+     - osc at three corners, row period_ratio
+     - yes
+   * - N4
+     - T(M=2) at ss_cold 19.38 us on the schematic, over row period_m2.
+     - high
+     - As S5.
+     - osc at ss_cold, row period_m2
+     - yes
+   * - N5
+     - The NMOS stack and the single PMOS Out1 track their units differently over temperature:
+       the nominal current into vin at K = 15 is -0.11·IB at ss_cold and +0.08·IB at ff_hot.
+     - medium
+     - None. It lengthens T(M=16) by 1.2% and 0.7% at those corners, inside the ratio's budget.
+     - offset bench at ss_cold and ff_hot; osc at three corners, row period_ratio
+     - yes
+   * - N6
+     - Gm loop margin over seeds on the drawn core, projected from the schematic: about 46 to 48 deg.
+     - high
+     - The ten extracted seeds at tt gave 41.5 deg in one seed with the masters at 2.5 uA; the
+       masters now carry 3 uA and Cx is 5.6 pF.
+     - stability over ten seeds, row stability_gm_loop_mismatch
+     - yes
+   * - N7
+     - PMOS Out2 and Out1 units in triode by about 20 mV at K = 1, ff_hot.
+     - low
+     - None: the impedance phase holds (3.3 deg).
+     - zin at three corners
+     - yes
+   * - N8
+     - The x-side fold cascode runs in deep triode at ss_cold (3.8 mV of Vds), so the x-side fold
+       sinks sit at 0.34 V against 0.65 V on the other side; the same before the change.
+     - low
+     - None in this build. Listed as a possible path for the supply step.
+     - operating point at ss_cold; osc row supply_step (pending)
+     - yes
+   * - N9
+     - Comments left from the earlier sizes (bypass, PMOS unit area, fr capacitor, bias diode,
+       wake diode, flip pole).
+     - low
+     - Corrected.
+     - reading
+     - yes
+
 
 Period ratio budget
 -------------------

@@ -6,10 +6,19 @@ crashbackups stop
 # SIZES
 set PITCH 0.5 ;# m2 track pitch
 set GAP 0.35 ;# diffusion gap between devices
-set XZ 73.6 ;# left edge of the riser zone beside Cplaced, whose risers keep 1.34 um from capm
-set XC 81.7 ;# left edge of the Cplaced bottom plate
+set XZ 83.1 ;# left edge of the riser zone beside Cplaced, whose risers keep 1.34 um from capm
+set XC 91.2 ;# left edge of the Cplaced bottom plate
 set RES {w 0.35 long 50 mid 40 short 10} ;# res_high_po units
 set MIM {w 50 l 50 ccov +10}
+# Out1 and group 1, 2 and 4 widths, equal to the trims in circuits/out_mirror.py
+set OUT1N 7.03 ;# each device of the two NMOS strings
+set OUT1P 5.11
+set GROUP1N 7.21
+set GROUP1P 5.05
+set GROUP2N 7.68
+set GROUP2P 5.38
+set GROUP4N 7.84
+set GROUP4P 5.49
 
 # UNITS
 proc um {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
@@ -344,93 +353,129 @@ load cmult
 
 # RISERS
 # Metal3 columns, one a net and part; each joins the tracks of its net in every row it crosses.
+# Two columns share an x only where their heights do not overlap.
 set RISERS {
-    ready 0.4  k0 1.2  readyb 2.0  e0b 2.8  e0 3.6  vdd 6.0  gnm0 6.8  nd1 8.4
-    cn0 9.2  gpm0 11.6  gp0 12.4  cp0 14.0  k1 16.4  e1b 17.2  gn1 18.0  e1 18.8
-    vdn 20.4  gnm1 21.2  dp2 22.0  cn1 22.8  dn2 23.6  fa 24.4  vcn 25.2  gpm1 26.0
-    k2 26.8  da 27.6  vss 28.4  fb 29.2  cp1 30.0  gn2 30.8  vcp 31.6  fx 32.4
-    vpc 33.2  pinp 34.0  isrc 34.8  e2 35.6  e2b 36.4  gnm2 37.2  gp1 38.0  cn2 38.8
-    gp2 39.6  gpm2 40.4  on 41.2  cp2 42.0  gn 42.8  gn3 43.6  isnk 44.4  k3 45.2
-    gpm3 46.0  gp3 46.8  e3 47.6  cn3 48.4  cp3 49.2  vin 50.0  x 50.8  o1nd 51.6
-    onb 52.4  gnm3 53.2  fxd 54.0  isrc 54.8  tail 55.6  o1pd 56.4  gn0 57.2  vss 58.0
-    e3b 58.8  gp 59.6  dn2 60.4  fx 61.2  gn3 62.0  gn2 63.6  vdd 64.4  fr 66.0
-    gn1 72.4  vcg 73.2  ref 74.0  vref 74.72  nc 75.44  vcap 76.16  refq 76.88  xg 77.6
-    pinp 78.32  vss 79.04  vdd 79.76  x 81.6  isrc 91.6  onb 105.2  drs 119.6  refq 120.4
-    xg 121.2  dxs 122.0  tail 122.8  vcgm 130.0
+    k0 0.6  ready 1  e0b 1.4  vss 2.4  e0 3.15  gn0 4.6  on 5.35  gnm0 6.4  cn0 8.2
+    vin 9  gp0 10.8  gpm0 11.8  cp0 12.8  dn2 14  k1 14.6  e1b 15.8  e1 17  o1nd 17.6
+    x 18.8  readyb 19.5  gn 20.25  dp2 21  gn1 21.75  gnm1 22.5  cn1 23.25  gp1 24  gpm1 25
+    cp1 26.4  k2 27.2  e2b 28.4  e2 29.6  o1pd 30  gn2 30.6  gnm2 32.4  vdd 33.4  gn3 34.2
+    cn2 35  vdn 36.2  vcn 36.25  dn2 37  gp2 37  nd1 37.75  gpm2 38  cp2 39  fa 39.4
+    k3 39.8  pinp 40.15  e3 42  vcp 44.85  gnm3 45.6  cp3 46.85  fb 46.85  cn3 47.6  e3b 48.6
+    da 49.35  gp3 49.6  fr 50.6  gpm3 51.35  onb 51.85  gp 52.6  onb 57  on 60  fxd 60.75
+    isrc 62  fx 63.8  vpc 65.05  fr 65.8  vdd 67.6  vcgm 68.6  vss 70.6  isnk 71.35  ref 83.5
+    vref 84.22  nc 84.94  vcap 85.66  refq 86.38  xg 87.1  pinp 87.82  vss 88.54  vdd 89.26  x 91.1
+    vcg 98.2  vdd 103  isnk 105  dxs 127.2  drs 129  xg 131.4  refq 132.4  tail 134.6
 }
 foreach {net x} $RISERS { lappend RX($net) $x }
 # BUSES
 # Metal4 joins the risers of a net at one height; none passes over Cplaced but the one onto its top plate.
 set BUSES {
-    onb 20.0  tail 14.0  x 46.0  pinp 44.8  vdd 71.4  vss 36.0  xg 42.0
+    vdd 3.5  x 47.9  isnk 48.7  xg 49.5  refq 50.3  pinp 76.0
 }
-# BANDS
+
+# P UNITS
+# Out1 and Out2 about one centre, with a dummy at each end of a row
 set y0 0.0
-set t3 [row pair 113 $y0 {
+set t1 [row pua 0 $y0 [subst -nocommands {
+    {xpad1 p 5.6 8.4 1 vdd vdd vdd}
+    {xp30 p 5.6 8.4 1 dp2 gp3 vdd}
+    {xp20 p $GROUP4P 8.4 1 dp2 gp2 vdd}
+    {xp31 p 5.6 8.4 1 dp2 gp3 vdd}
+    {xo1p0 p $OUT1P 8.4 1 o1pd gp vdd}
+    {xp10 p $GROUP2P 8.4 1 dp2 gp1 vdd}
+    {xp32 p 5.6 8.4 1 dp2 gp3 vdd}
+    {xp21 p $GROUP4P 8.4 1 dp2 gp2 vdd}
+    {xp33 p 5.6 8.4 1 dp2 gp3 vdd}
+    {xpad2 p 5.6 8.4 1 vdd vdd vdd}
+}] vdd]
+set t1 [row pub 0 $t1 [subst -nocommands {
+    {xpbd1 p 5.6 8.4 1 vdd vdd vdd}
+    {xp34 p 5.6 8.4 1 dp2 gp3 vdd}
+    {xp22 p $GROUP4P 8.4 1 dp2 gp2 vdd}
+    {xp35 p 5.6 8.4 1 dp2 gp3 vdd}
+    {xp11 p $GROUP2P 8.4 1 dp2 gp1 vdd}
+    {xp00 p $GROUP1P 8.4 1 dp2 gp0 vdd}
+    {xp36 p 5.6 8.4 1 dp2 gp3 vdd}
+    {xp23 p $GROUP4P 8.4 1 dp2 gp2 vdd}
+    {xp37 p 5.6 8.4 1 dp2 gp3 vdd}
+    {xpbd2 p 5.6 8.4 1 vdd vdd vdd}
+}] vdd]
+
+# TAIL
+set xt [lindex $ROW(pua) 2]
+set t2 [row ptaila $xt $y0 {
+    {xta p 4 4 13 tail isnk vdd}
+} vdd]
+set t2 [row ptailb $xt $t2 {
+    {xtb p 4 4 12 tail isnk vdd}
+} vdd]
+set t2 [row pbias $xt $t2 {
+    {xcgb p 4 4 1 vcg isnk vdd}
+    {xpref p 4 4 2 isnk isnk vdd}
+} vdd]
+set y1 [expr {max($t1, $t2) + 0.3}]
+
+# P CASCODES, FOLD
+set t2 [row pcasc 0 $t1 {
+    {xgpclamp p 0.42 0.35 1 gp on vdd}
+    {xtiep p 1 0.35 1 x ready vin}
+    {xpcd1 p 1 0.5 1 vdd vdd vdd}
+    {xpc p 1 0.5 15 dp2 {cp3 cp2 cp3 cp1 cp3 cp2 cp3 cp0 cp3 cp2 cp3 cp1 cp3 cp2 cp3} vin}
+    {xo1pc p 1 0.5 1 x vcp o1pd}
+    {xpcd2 p 1 0.5 1 vdd vdd vdd}
+    {xmpa p 1 3 2 fr {gp gpm0} vdd}
+    {xmpb p 2 3 7 fr {gpm1 gpm2 gpm2 gpm3 gpm3 gpm3 gpm3} vdd}
+} vdd]
+# The two sides of the fold alternate along both rows and start on opposite sides, so both have
+# the same centroid. The gap lines xcg up with xnref to keep the arrays in register.
+set xf [lindex $ROW(pcasc) 2]
+set t3 [row folda $xf $y1 {
+    {xbx0 n 2 4 1 fx isrc vss}
+    {xbx12 n 2 4 2 {fx vss} isrc -}
+    {xnref n 2 4 2 isrc isrc vss}
+    {xsa n 2 4 17 {dxs drs dxs drs dxs drs dxs drs dxs} isrc vss}
+} vss]
+set t3 [row foldb $xf [expr {$t3 + 0.3}] {
+    {xcgr n 2 0.5 1 fr vcg drs}
+    {xcgx n 2 0.5 1 fxd vcg dxs}
+    {xcgclamp n 0.42 0.15 1 vcg onb vss}
+    {gap 5.28}
+    {xcg n 2 4 2 {vcg vss} {vcg vcgm} vcgm}
+    {xsb n 2 4 17 {drs dxs drs dxs drs dxs drs dxs drs} isrc vss}
+} vss]
+set y2 [expr {$t3 + 0.3}]
+
+# SWITCHES, CAPACITORS, PAIR
+set items {}
+foreach g {0 1 2 3} {
+    lappend items \
+        [list xe${g}de p 0.42 0.35 2 vdd [list k$g on] e${g}b] \
+        [list xe${g}g p 0.84 0.35 1 e$g e${g}b vdd] \
+        [list xgn${g}p p 3 0.35 2 [list gn$g gnm$g] e${g}b gn] \
+        [list xcn${g}p p 3 0.35 1 vcn e${g}b cn$g] \
+        [list xgp${g}p p 3 0.35 2 [list gp$g gpm$g] e${g}b gp] \
+        [list xcp${g}p p 3 0.35 1 vcp e${g}b cp$g] \
+        [list xgp${g}o p 0.42 0.35 2 [list gp$g cp$g] e$g vdd] \
+        [list xgpm${g}o p 0.42 0.35 1 gpm$g e$g vdd]
+}
+# psw clears the fold rows, which reach under its right end
+set t1 [row psw 0 [expr {max($t2, $t3 + 0.3)}] $items vdd]
+# cmp has its own well on fr, so it keeps 1.5 um from the vdd wells
+set t2 [row cmp [expr {[lindex $ROW(psw) 2] + 1.5}] $y2 {{xcmp p 8 3 1 fr vdd fr}} fr]
+set t3 [row capc [lindex $ROW(cmp) 2] $y2 {
+    {xcdec4 n 10 10.5 1 vss vcap vss}
+    {xcdec5 n 10 10.5 1 vss vcap vss}
+    {xcc n 10 10.5 1 nc vref nc}
+    {xcrf n 10 20 1 refq vref refq}
+} vss]
+set t4 [row pair [lindex $ROW(capc) 2] $y2 {
     {xpd1 p 10 0.5 1 tail tail tail}
     {xp p 10 0.5 8 {dxs drs dxs drs dxs} {xg refq refq xg xg refq refq xg} tail}
     {xpd2 p 10 0.5 1 tail tail tail}
-} tail 133.5]
-set t1 [row nua 0 $y0 {
-    {xnbd1 n 8 2 1 vss vss vss}
-    {xn34 n 8 2 1 dn2 gn3 vss}
-    {xn22 n 8 2 1 dn2 gn2 vss}
-    {xn35 n 8 2 1 dn2 gn3 vss}
-    {xn11 n 8 2 1 dn2 gn1 vss}
-    {xo1n n 7.64 2 1 o1nd gn vss}
-    {xn36 n 8 2 1 dn2 gn3 vss}
-    {xn23 n 8 2 1 dn2 gn2 vss}
-    {xn37 n 8 2 1 dn2 gn3 vss}
-    {xnbd2 n 8 2 1 vss vss vss}
-    {xfn n 10 0.5 4 vdd fx gn}
-    {xin n 7 2 4 gn isrc vss}
-    {xmna n 3.5 1 2 fx {gn gnm0} vss}
-    {xmnb n 7 1 7 fx {gnm1 gnm2 gnm2 gnm3 gnm3 gnm3 gnm3} vss}
-} vss 56.5]
-set t2 [row nub 56.5 $y0 {
-    {xnad1 n 8 2 1 vss vss vss}
-    {xn30 n 8 2 1 dn2 gn3 vss}
-    {xn20 n 8 2 1 dn2 gn2 vss}
-    {xn31 n 8 2 1 dn2 gn3 vss}
-    {xn00 n 8 2 1 dn2 gn0 vss}
-    {xn10 n 8 2 1 dn2 gn1 vss}
-    {xn32 n 8 2 1 dn2 gn3 vss}
-    {xn21 n 8 2 1 dn2 gn2 vss}
-    {xn33 n 8 2 1 dn2 gn3 vss}
-    {xnad2 n 8 2 1 vss vss vss}
-    {xfp n 10 0.5 4 vdd fr gp}
-    {xip n 7 2 4 gp isrc vss}
-    {xcmn n 3.3 3 1 e3b fx e3b}
-    {xfrclamp n 0.42 0.15 1 fr onb vss}
-    {xfxclamp n 0.42 0.15 1 fx onb vss}
-} vss 113]
-set y1 [expr {max($t1, $t2, $t3) + 0.3}]
-set t2 [row fold 53.5 $y1 {
-    {xnref n 1 2 2 isrc isrc vss}
-    {xs n 1 2 34 {dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs dxs drs} isrc vss}
-    {xbx n 1 2 1 fx isrc vss}
-    {xcgx n 2 0.5 1 fxd vcg dxs}
-    {xcgr n 2 0.5 1 fr vcg drs}
-    {xcg n 1 2 2 {vcg vss} {vcg vcgm} vcgm}
-    {xcgclamp n 0.42 0.15 1 vcg onb vss}
-} vss 133.5]
-set t1 [row ncasc 0 $y1 {
-    {xpdv n 0.42 0.15 1 vin onb vss}
-    {xtien n 1 0.15 1 x readyb vin}
-    {xpdx n 0.42 0.15 1 x onb vss}
-    {xnbclamp n 0.42 0.15 1 isrc onb vss}
-    {xotann n 1 2 2 {nd1 vcn} nd1 vss}
-    {xotanclamp n 0.42 0.15 1 vcn onb vss}
-    {xotaptail n 1 2 4 {vss - ptail} isrc -}
-    {xotappair n 4 1 2 {fa fb} {pinp dp2} ptail}
-    {xotapmirror n 1 2 2 {da vcp} da vss}
-    {xotapbias n 1 2 3 {vpc pinp} isrc vss}
-    {xncd1 n 1 0.5 1 vss vss vss}
-    {xnc n 1 0.5 15 dn2 {cn3 cn2 cn3 cn1 cn3 cn2 cn3 cn0 cn3 cn2 cn3 cn1 cn3 cn2 cn3} vin}
-    {xo1nc n 1 0.5 1 x vcn o1nd}
-    {xncd2 n 1 0.5 1 vss vss vss}
-} vss 53.5]
-set y2 [expr {max($t1, $t2) + 0.3}]
+} tail]
+set y3 [expr {max($t1, $t2, $t3, $t4) + 1.3}]
+
+# N SWITCHES
 set items {}
 foreach g {0 1 2 3} {
     lappend items \
@@ -448,92 +493,95 @@ foreach g {0 1 2 3} {
         [list xcp${g}n n 3 0.15 1 vcp e$g cp$g]
 }
 lappend items {xgnclamp n 0.42 0.15 1 gn onb vss}
-set t1 [row nsw 0 $y2 $items vss 60.5]
-set t3 [row cmp 62 $y2 {{xcmp p 12 3 1 fr vdd fr}} fr 71.5]
-set t2 [row capc $XZ $y2 {
-    {xcdec4 n 10 10.5 1 vss vcap vss}
-    {xcdec5 n 10 10.5 1 vss vcap vss}
-    {xcc n 10 10.5 1 nc vref nc}
-    {xcrf n 10 20 1 refq vref refq}
-} vss 133]
-set y3 [expr {max($t1, $t2, $t3) + 1.3}]
-set items {}
-foreach g {0 1 2 3} {
-    lappend items \
-        [list xe${g}de p 0.42 0.35 2 vdd [list k$g on] e${g}b] \
-        [list xe${g}g p 0.84 0.35 1 e$g e${g}b vdd] \
-        [list xgn${g}p p 3 0.35 2 [list gn$g gnm$g] e${g}b gn] \
-        [list xcn${g}p p 3 0.35 1 vcn e${g}b cn$g] \
-        [list xgp${g}p p 3 0.35 2 [list gp$g gpm$g] e${g}b gp] \
-        [list xcp${g}p p 3 0.35 1 vcp e${g}b cp$g] \
-        [list xgp${g}o p 0.42 0.35 2 [list gp$g cp$g] e$g vdd] \
-        [list xgpm${g}o p 0.42 0.35 1 gpm$g e$g vdd]
-}
-set y [row psw 0 $y3 $items vdd $XZ]
-set y [row pcasc 0 $y {
-    {xtiep p 1 0.35 1 x ready vin}
-    {xmpa p 1 3 2 fr {gp gpm0} vdd}
-    {xmpb p 2 3 7 fr {gpm1 gpm2 gpm2 gpm3 gpm3 gpm3 gpm3} vdd}
-    {xgpclamp p 0.42 0.35 1 gp on vdd}
-    {xpcd1 p 1 0.5 1 vdd vdd vdd}
-    {xpc p 1 0.5 15 dp2 {cp3 cp2 cp3 cp1 cp3 cp2 cp3 cp0 cp3 cp2 cp3 cp1 cp3 cp2 cp3} vin}
-    {xo1pc p 1 0.5 1 x vcp o1pd}
-    {xpcd2 p 1 0.5 1 vdd vdd vdd}
-} vdd $XZ]
-set y [row pua 0 $y {
-    {xpad1 p 4 6 1 vdd vdd vdd}
-    {xp30 p 4 6 1 dp2 gp3 vdd}
-    {xp20 p 4 6 1 dp2 gp2 vdd}
-    {xp31 p 4 6 1 dp2 gp3 vdd}
-    {xp00 p 4 6 1 dp2 gp0 vdd}
-    {xp10 p 4 6 1 dp2 gp1 vdd}
-    {xp32 p 4 6 1 dp2 gp3 vdd}
-    {xp21 p 4 6 1 dp2 gp2 vdd}
-    {xp33 p 4 6 1 dp2 gp3 vdd}
-    {xpad2 p 4 6 1 vdd vdd vdd}
-} vdd $XZ]
-set y [row pub 0 $y {
-    {xpbd1 p 4 6 1 vdd vdd vdd}
-    {xp34 p 4 6 1 dp2 gp3 vdd}
-    {xp22 p 4 6 1 dp2 gp2 vdd}
-    {xp35 p 4 6 1 dp2 gp3 vdd}
-    {xp11 p 4 6 1 dp2 gp1 vdd}
-    {xo1p p 3.65 6 1 o1pd gp vdd}
-    {xp36 p 4 6 1 dp2 gp3 vdd}
-    {xp23 p 4 6 1 dp2 gp2 vdd}
-    {xp37 p 4 6 1 dp2 gp3 vdd}
-    {xpbd2 p 4 6 1 vdd vdd vdd}
-} vdd $XZ]
-set y [row pmisc 0 $y {
-    {xcgb p 2 2 1 vcg isnk vdd}
-    {xpbclamp p 0.42 0.35 1 isnk on vdd}
-    {xflip p 2 1 2 {fxd fx} fxd vdd}
+set t1 [row nsw 0 $y3 $items vss]
+set t2 [row pmisc [lindex $ROW(nsw) 2] $y3 {
+    {xbr0 p 4 4 1 fr isnk vdd}
+    {xbr12 p 4 4 2 {fr vdd} isnk -}
+    {xflip p 4 2 2 {fxd fx} fxd vdd}
     {xflipclamp p 0.42 0.35 1 fxd on vdd}
-    {xotantail p 2 2 6 {vdd - - ntail} isnk -}
+    {xpbclamp p 0.42 0.35 1 isnk on vdd}
+    {xvpcd p 0.42 4 1 vpc vpc vdd}
+} vdd]
+
+# N CASCODES, OTAS
+set t1 [row ncasc 0 [expr {max($t1, $t2) + 0.3}] {
+    {xpdv n 0.42 0.15 1 vin onb vss}
+    {xpdx n 0.42 0.15 1 x onb vss}
+    {xnbclamp n 0.42 0.15 1 isrc onb vss}
+    {xncd1 n 1 0.5 1 vss vss vss}
+    {xnc n 1 0.5 15 dn2 {cn3 cn2 cn3 cn1 cn3 cn2 cn3 cn0 cn3 cn2 cn3 cn1 cn3 cn2 cn3} vin}
+    {xo1nc n 1 0.5 1 x vcn o1nd}
+    {xncd2 n 1 0.5 1 vss vss vss}
+    {xtien n 1 0.15 1 x readyb vin}
+    {xotanclamp n 0.42 0.15 1 vcn onb vss}
+    {xotann n 1 2 2 {nd1 vcn} nd1 vss}
+    {xotappair n 4 1 2 {fa fb} {pinp dp2} ptail}
+    {xotaptail n 2 4 4 {ptail - vss} isrc -}
+    {xotapmirror n 1 2 2 {da vcp} da vss}
+    {xotapbias n 2 4 3 {vpc pinp} isrc vss}
+} vss]
+
+# N UNITS, FOLLOWERS
+# Out1 is two strings of two, one in each row and turned about the array's centre. The inner dummy
+# xnbd3 is the partner of xn00.
+set t1 [row nua 0 [expr {$t1 + 0.3}] [subst -nocommands {
+    {xnad1 n 8 2 1 vss vss vss}
+    {xn30 n 8 2 1 dn2 gn3 vss}
+    {xn20 n $GROUP4N 2 1 dn2 gn2 vss}
+    {xn31 n 8 2 1 dn2 gn3 vss}
+    {xo1n01 n $OUT1N 2 2 {vss o1nd} gn -}
+    {xn00 n $GROUP1N 2 1 dn2 gn0 vss}
+    {xn10 n $GROUP2N 2 1 dn2 gn1 vss}
+    {xn32 n 8 2 1 dn2 gn3 vss}
+    {xn21 n $GROUP4N 2 1 dn2 gn2 vss}
+    {xn33 n 8 2 1 dn2 gn3 vss}
+    {xnad2 n 8 2 1 vss vss vss}
+    {xfn n 10 0.5 4 vdd fx gn}
+    {xin n 7 2 4 gn isrc vss}
+    {xmna n 3.5 1 2 fx {gn gnm0} vss}
+    {xmnb n 7 1 7 fx {gnm1 gnm2 gnm2 gnm3 gnm3 gnm3 gnm3} vss}
+    {xcmn n 3.3 3 1 e3b fx e3b}
+    {xcmn4 n 3.3 1.5 1 e2b fx e2b}
+    {xfxclamp n 0.42 0.15 1 fx onb vss}
+    {xfrclamp n 0.42 0.15 1 fr onb vss}
+    {xfp n 10 0.5 4 vdd fr gp}
+    {xip n 7 2 4 gp isrc vss}
+}] vss]
+set y5 [expr {$t1 + 0.3}]
+set t1 [row nub 0 $y5 [subst -nocommands {
+    {xnbd1 n 8 2 1 vss vss vss}
+    {xn34 n 8 2 1 dn2 gn3 vss}
+    {xn22 n $GROUP4N 2 1 dn2 gn2 vss}
+    {xn35 n 8 2 1 dn2 gn3 vss}
+    {xn11 n $GROUP2N 2 1 dn2 gn1 vss}
+    {xnbd3 n 8 2 1 vss vss vss}
+    {xo1n23 n $OUT1N 2 2 {o1nd vss} gn -}
+    {xn36 n 8 2 1 dn2 gn3 vss}
+    {xn23 n $GROUP4N 2 1 dn2 gn2 vss}
+    {xn37 n 8 2 1 dn2 gn3 vss}
+    {xnbd2 n 8 2 1 vss vss vss}
+}] vss]
+set t2 [row pota [lindex $ROW(nub) 2] $y5 {
     {xotanpair p 4 1 2 {nd1 vcn} {vdn dn2} ntail}
-    {xotapsrc p 2 2 2 {fa fb} isnk vdd}
+    {xotapsrc p 4 4 2 {fa fb} isnk vdd}
     {xca p 2 0.5 1 da vpc fa}
     {xcb p 2 0.5 1 vcp vpc fb}
-    {xvpcd p 0.42 4 1 vpc vpc vdd}
     {xotapclamp p 0.42 0.35 1 vcp on vdd}
-    {xpref p 2 2 2 isnk isnk vdd}
-    {xbr p 2 2 1 fr isnk vdd}
-} vdd $XZ]
-set y [row ptail 0 $y {
-    {xt p 2 2 25 tail isnk vdd}
-} vdd $XZ]
+    {xotantail p 4 4 6 {ntail - - vdd} isnk -}
+} vdd]
+set ytop [expr {max($t1, $t2)}]
 
 # UNDER CPLACED
-set ytop $y
 set y [expr {$y3 + 0.4}]
-lassign [resarray resl 30 [dict get $RES long] 81.0 $y] ysl xll xrl
+set xr [expr {$XC - 0.7}]
+lassign [resarray resl 30 [dict get $RES long] $xr $y] ysl xll xrl
 chain $ysl $xll $xrl 0 19 {0 x 14 xg 20 nc}
 chain $ysl $xll $xrl 20 29 {0 ref 10 refq}
 set y [expr {[lindex $ysl end] + 1.6}]
-lassign [resarray resm 4 [dict get $RES mid] 81.0 $y] ysm xlm xrm
+lassign [resarray resm 4 [dict get $RES mid] $xr $y] ysm xlm xrm
 chain $ysm $xlm $xrm 0 3 {0 vdd 4 pinp}
 set y [expr {[lindex $ysm end] + 1.6}]
-lassign [resarray ress 1 [dict get $RES short] 81.0 $y] yss xls xrs
+lassign [resarray ress 1 [dict get $RES short] $xr $y] yss xls xrs
 terminal vref $xls [lindex $yss 0]
 # vcap leaves 1 um above riso, so that its jog clears the vref jog at the resistor's height.
 rect m1 [expr {$xrs - 0.13}] [expr {[lindex $yss 0] - 0.1}] [expr {$xrs + 0.13}] [expr {[lindex $yss 0] + 1.1}]
@@ -545,20 +593,20 @@ set y [row capb $XZ $y {
     {xcdec1 n 10 10.5 1 vss vcap vss}
     {xcdec2 n 10 10.5 1 vss vcap vss}
     {xcdec3 n 10 10.5 1 vss vcap vss}
-} vss 136.5]
+} vss]
 set y [row capa $XZ $y {
     {gap 8.4}
-    {xcx0 n 10 9.5 1 x vcap x}
-    {xcx1 n 10 9.5 1 x vcap x}
-    {xcx2 n 10 9.5 1 x vcap x}
-    {xcx3 n 10 9.5 1 x vcap x}
-    {xcx4 n 10 9.5 1 x vcap x}
-    {xcx5 n 10 9.5 1 x vcap x}
-} vss 136.5]
+    {xcx0 n 10.8 9.5 1 x vcap x}
+    {xcx1 n 10.8 9.5 1 x vcap x}
+    {xcx2 n 10.8 9.5 1 x vcap x}
+    {xcx3 n 10.8 9.5 1 x vcap x}
+    {xcx4 n 10.8 9.5 1 x vcap x}
+    {xcx5 n 10.8 9.5 1 x vcap x}
+} vss]
 set ytop [expr {max($ytop, $y)}]
 
 # CPLACED
-set top [expr {max($ytop, $y)}]
+set top $ytop
 cellname create cplaced
 pushstack cplaced
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] $MIM]
@@ -568,10 +616,10 @@ set yc [expr {$top - 25.2}]
 box values [um $xc] [um $yc] [um $xc] [um $yc]
 getcell cplaced child 0 0 parent [um $xc] [um $yc]
 identify xcp
-# The x riser at 81.6 overlaps the bottom plate, which starts at XC.
-lappend EXTRA(x,81.6) [expr {$top - 1.0}]
+# The x riser at the zone's right edge overlaps the bottom plate, which starts at XC.
+lappend EXTRA(x,[expr {$XC - 0.1}]) [expr {$top - 1.0}]
 lappend BUSES vin $yc
-set REACH(vin) 86.0
+set REACH(vin) [expr {$XC + 4.3}]
 
 # WIRES
 finish

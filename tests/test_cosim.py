@@ -3,19 +3,17 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/cosim"
 sys.path.insert(0, str(ROOT / "benches"))
 import cosim  # noqa: E402
 from model import BenchError  # noqa: E402
 
 
 def run(ratio=1.5, **changes):
-    """Figures of a cosim run in seconds: M = 2 at 16.5 us, code 2 at ratio times that."""
-    period = 16.5e-6
-    rises = [20e-6, 36.5e-6, 53e-6, 69.5e-6]
-    rises.append(rises[3] + ratio * period)
-    figures = {f"rise{n}": rise for n, rise in enumerate(rises, 1)}
-    figures.update(en_on=1.8e-6, code2_at=rises[2] + 0.6e-6, code3_at=rises[4] + 0.6e-6, done_at=-1,
-                   pass_end=0, fail_code_end=0, end_us=135)
+    """Figures of the healthy cosim run in seconds (M = 2 at 16.5 us), with code 2 at ratio times that period."""
+    figures = cosim.figures_of((CASES / "healthy.log").read_text())
+    figures["rise5"] = figures["rise4"] + ratio * 16.5e-6
+    figures["code3_at"] = figures["rise5"] + 0.6e-6
     figures.update(changes)
     return figures
 
@@ -62,16 +60,13 @@ class Judge(unittest.TestCase):
 
 
 class Figures(unittest.TestCase):
-    LOG = "\n".join(f"{name} = {value}" for name, value in run().items())
-
     def test_reads_every_figure(self):
-        self.assertEqual(cosim.figures_of(self.LOG)["rise3"], 53e-6)
+        self.assertEqual(cosim.figures_of((CASES / "healthy.log").read_text())["rise3"], 53e-6)
 
     def test_missing_or_garbled_figure_fails(self):
-        with self.assertRaises(BenchError):
-            cosim.figures_of(self.LOG.replace("done_at", "done"))
-        with self.assertRaises(BenchError):
-            cosim.figures_of(self.LOG.replace("end_us = 135", "end_us = -nan(ind)x"))
+        for case in ("without_done_at.log", "garbled_end.log"):
+            with self.assertRaises(BenchError, msg=case):
+                cosim.figures_of((CASES / case).read_text())
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 import importlib.util
+import shutil
 import tempfile
 import tomllib
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/crossings"
 SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "benches/crossings.py")
 crossings = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(crossings)
@@ -19,15 +21,11 @@ CONFIG = crossings.Config(
 
 
 def make_runs(folder, logs):
-    for (bench, crossing), text in logs.items():
+    for (bench, crossing), case in logs.items():
         run = Path(folder) / "spec" / bench / crossing
         run.mkdir(parents=True)
-        if text is not None:
-            (run / "run.log").write_text(text)
-
-
-def log(*lines):
-    return "\n".join(["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "t_in                =  1.5e-06", *lines]) + "\n"
+        if case is not None:
+            shutil.copy(CASES / f"{case}.log", run / "run.log")
 
 
 def judge(logs, benches=("comparator",), faults=None, pending=()):
@@ -39,8 +37,7 @@ def judge(logs, benches=("comparator",), faults=None, pending=()):
 
 class Table(unittest.TestCase):
     def test_known_figures_give_the_known_table_and_misses(self):
-        text, misses, failures = judge({("comparator", "hot"): log("delay_us = 0.04", "idd_ua = 2.9"),
-                                        ("comparator", "cold"): log("delay_us = 0.2", "idd_ua = 3.1")})
+        text, misses, failures = judge({("comparator", "hot"): "known_hot", ("comparator", "cold"): "known_cold"})
         self.assertIn("| Figure | Limit | hot | cold |", text)
         self.assertIn("| delay_us | at most 0.15 us | 0.04 | **0.2** |", text)
         self.assertIn("| idd_ua |  | 2.9 | 3.1 |", text)
@@ -50,7 +47,7 @@ class Table(unittest.TestCase):
         self.assertNotIn("t_in", text)
 
     def test_pending_and_stretch_misses_gate_nothing(self):
-        _, misses, _ = judge({("comparator", "hot"): log("delay_us = 0.2"), ("comparator", "cold"): log("delay_us = 0.1")},
+        _, misses, _ = judge({("comparator", "hot"): "delay_0.2", ("comparator", "cold"): "delay_0.1"},
                              pending=["delay"])
         self.assertEqual(misses, [("comparator.delay_us at hot: 0.2 against at most 0.15 us (row delay, on the pending list)", False)])
 
@@ -61,76 +58,72 @@ class Table(unittest.TestCase):
             self.assertEqual(crossings.worst(values, low), 3.0)
         for values in ([7.4, 8.5], [8.5, 7.4]):
             self.assertEqual(crossings.worst(values, window), 7.4)
-        for order in (("pm_deg = 50", "pm_deg = 40"), ("pm_deg = 40", "pm_deg = 50")):
-            text, misses, _ = judge({("stability", "hot"): log(*order, "ratio = 8"), ("stability", "cold"): log("pm_deg = 60", "ratio = 8")},
+        for order in ("pm_50_then_40", "pm_40_then_50"):
+            text, misses, _ = judge({("stability", "hot"): order, ("stability", "cold"): "pm_60"},
                                     benches=("stability",))
             self.assertIn("| pm_deg | at least 45 deg | **40 to 50** | 60 |", text)
             self.assertEqual([line for line, _ in misses], ["stability.pm_deg at hot: 40 against at least 45 deg (row margin)"])
 
     def test_negative_value_under_a_lone_max_is_a_miss(self):
-        _, misses, _ = judge({("comparator", "hot"): log("delay_us = -0.01"), ("comparator", "cold"): log("delay_us = 0.1")})
+        _, misses, _ = judge({("comparator", "hot"): "delay_negative", ("comparator", "cold"): "delay_0.1"})
         self.assertEqual(len(misses), 1)
 
 
 class Failures(unittest.TestCase):
     def test_missing_log_fails(self):
-        text, _, failures = judge({("comparator", "hot"): None, ("comparator", "cold"): log("delay_us = 0.1")})
+        text, _, failures = judge({("comparator", "hot"): None, ("comparator", "cold"): "delay_0.1"})
         self.assertEqual(failures, ["comparator at hot: no run.log, so the run did not start"])
         self.assertIn("| delay_us | at most 0.15 us | failed | 0.1 |", text)
 
     def test_run_never_made_fails(self):
-        _, _, failures = judge({("comparator", "cold"): log("delay_us = 0.1")})
+        _, _, failures = judge({("comparator", "cold"): "delay_0.1"})
         self.assertEqual(len(failures), 1)
         self.assertTrue(failures[0].startswith("comparator at hot:"))
 
     def test_garbled_or_non_finite_value_fails(self):
-        for line in ("delay_us = 0.0x4", "delay_us = nan", "delay_us = "):
-            text, misses, failures = judge({("comparator", "hot"): log(line), ("comparator", "cold"): log("delay_us = 0.1")})
-            self.assertEqual(len(failures), 1, line)
+        for case in ("delay_garbled", "delay_nan", "delay_empty"):
+            text, misses, failures = judge({("comparator", "hot"): case, ("comparator", "cold"): "delay_0.1"})
+            self.assertEqual(len(failures), 1, case)
             self.assertIn("delay_us", failures[0])
             self.assertEqual(misses, [])
 
     def test_ngspice_error_fails(self):
-        _, _, failures = judge({("comparator", "hot"): log("Error: measure  r2  when(WHEN) : out of interval", "delay_us = 0.1"),
-                                ("comparator", "cold"): log("delay_us = 0.1")})
+        _, _, failures = judge({("comparator", "hot"): "measure_error", ("comparator", "cold"): "delay_0.1"})
         self.assertEqual(failures, ["comparator at hot: ngspice: Error: measure  r2  when(WHEN) : out of interval"])
 
     def test_figure_of_another_plot_keeps_its_name(self):
-        text, misses, failures = judge({("comparator", "hot"): log("const.delay_us = 0.1"), ("comparator", "cold"): log("tran2.delay_us = 0.2")})
+        text, misses, failures = judge({("comparator", "hot"): "delay_of_const_plot", ("comparator", "cold"): "delay_of_tran2_plot"})
         self.assertEqual(failures, [])
         self.assertEqual(len(misses), 1)
         self.assertIn("comparator.delay_us at cold: 0.2", misses[0][0])
 
     def test_no_analysis_fails(self):
-        _, _, failures = judge({("comparator", "hot"): "delay_us = 0.1\n", ("comparator", "cold"): log("delay_us = 0.1")})
+        _, _, failures = judge({("comparator", "hot"): "no_analysis", ("comparator", "cold"): "delay_0.1"})
         self.assertEqual(failures, ["comparator at hot: ngspice ran no analysis"])
 
     def test_missing_figure_fails(self):
-        text, _, failures = judge({("comparator", "hot"): log("delay_us = 0.1", "idd_ua = 3"), ("comparator", "cold"): log("idd_ua = 3")})
+        text, _, failures = judge({("comparator", "hot"): "delay_and_idd", ("comparator", "cold"): "idd_only"})
         self.assertEqual(failures, ["comparator at cold: printed no delay_us"])
         self.assertIn("| delay_us | at most 0.15 us | 0.1 | missing |", text)
 
     def test_figure_of_a_row_that_no_run_printed_fails(self):
-        _, _, failures = judge({("stability", "hot"): log("pm_deg = 50"), ("stability", "cold"): log("pm_deg = 50")}, benches=("stability",))
+        _, _, failures = judge({("stability", "hot"): "pm_without_ratio", ("stability", "cold"): "pm_without_ratio"}, benches=("stability",))
         self.assertEqual(failures, ["stability at hot: printed no ratio", "stability at cold: printed no ratio"])
 
     def test_fault_from_the_deck_or_signoff_fails(self):
-        _, _, failures = judge({("comparator", "hot"): log("delay_us = 0.1", "comparator: the clock stalled"),
-                                ("comparator", "cold"): log("delay_us = 0.1")},
+        _, _, failures = judge({("comparator", "hot"): "deck_fault", ("comparator", "cold"): "delay_0.1"},
                                faults={("comparator", "cold"): "ngspice: timestep too small; see run.log"})
         self.assertEqual(failures, ["comparator at hot: the deck reported 'comparator: the clock stalled'",
                                     "comparator at cold: signoff: ngspice: timestep too small; see run.log"])
 
     def test_signoff_output_names_void_runs_only(self):
-        output = ("zin hot: phase_err_m2_deg=4.15, phase_err_m16_deg=5.62\n"
-                  "pd cold: ngspice: singular matrix; see build/crossings/spec/pd/cold/run.log\n"
-                  "row power_down, met on the schematic: 1.4 nA (at most 200) at cold\n")
+        output = (CASES / "signoff_output.txt").read_text()
         self.assertEqual(crossings.signoff_faults(output), {("pd", "cold"): "ngspice: singular matrix; see build/crossings/spec/pd/cold/run.log"})
 
 
 class Sources(unittest.TestCase):
     def test_printed_names(self):
-        deck = "title\n.control\nprint a b_us\n  print c tran1.d\n* print x\nprinted = 1\n.endc\n"
+        deck = (CASES / "print_commands.sp").read_text()
         self.assertEqual(crossings.printed_names(deck), ["a", "b_us", "c", "tran1.d"])
 
     def test_limits_and_crossings_come_from_the_configurations(self):

@@ -1,32 +1,24 @@
 import importlib.util
-import json
+import shutil
 import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/flow"
 SPEC = importlib.util.spec_from_file_location("flow", ROOT / "benches/flow.py")
 flow = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(flow)
+ROUTE = f"logs/{flow.STAGE}/5_2_route.json"
+DRC = f"reports/{flow.STAGE}/6_drc.lyrdb"
+TIMING = f"reports/{flow.STAGE}/derated_timing.rpt"
 
-CATEGORY = "<category><name>m1.1</name><description>m1.1 : min. m1 width</description></category>"
-ITEM = "<item><category>'m1.1'</category><cell>gatmo_selftest</cell><values><value>box: (0,0;1,1)</value></values></item>"
 
-
-def make_work(folder, route=0, drc=0, timing=None):
+def make_work(folder, route="route_clean.json", drc="drc_clean.lyrdb", timing="timing_clean.rpt"):
     work = Path(folder)
-    logs = work / "logs" / flow.STAGE
-    reports = work / "reports" / flow.STAGE
-    logs.mkdir(parents=True)
-    reports.mkdir(parents=True)
-    (logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors__iter:0": 40,
-                                                     "detailedroute__route__drc_errors": route}))
-    (reports / "6_drc.lyrdb").write_text(
-        '<?xml version="1.0" encoding="utf-8"?>\n<report-database><top-cell>gatmo_selftest</top-cell>'
-        f"<categories>{CATEGORY}</categories><items>{ITEM * drc}</items></report-database>\n")
-    if timing is None:
-        timing = "setup slow 114.0715\nhold slow 1.0349\nsetup fast 121.6697\nhold fast 0.1984\nantenna_nets 0\n"
-    (reports / "derated_timing.rpt").write_text(timing)
+    for case, report in ((route, ROUTE), (drc, DRC), (timing, TIMING)):
+        (work / report).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / case, work / report)
     return work
 
 
@@ -37,68 +29,49 @@ class Figures(unittest.TestCase):
         self.assertEqual(values, {"route_violations": 0, "setup_slack_ns": 114.0715, "hold_slack_ns": 0.1984})
 
     def test_violations_add_up(self):
-        timing = "setup slow 1\nhold slow 1\nsetup fast 1\nhold fast 1\nantenna_nets 3\n"
         with tempfile.TemporaryDirectory() as folder:
-            values = flow.figures(make_work(folder, route=2, drc=5, timing=timing))
+            work = make_work(folder, route="route_two_errors.json", drc="drc_five_items.lyrdb", timing="timing_antenna_nets.rpt")
+            values = flow.figures(work)
         self.assertEqual(values["route_violations"], 10)
 
     def test_worst_corner_in_either_order(self):
-        for slow, fast in ((-0.3, 0.2), (0.2, -0.3)):
-            timing = f"setup slow {slow * 10}\nhold slow {slow}\nsetup fast {fast * 10}\nhold fast {fast}\nantenna_nets 0\n"
+        for timing in ("timing_slow_worst.rpt", "timing_fast_worst.rpt"):
             with tempfile.TemporaryDirectory() as folder:
                 values = flow.figures(make_work(folder, timing=timing))
-            self.assertEqual(values["setup_slack_ns"], -3.0)
-            self.assertEqual(values["hold_slack_ns"], -0.3)
+            self.assertEqual(values["setup_slack_ns"], -3.0, timing)
+            self.assertEqual(values["hold_slack_ns"], -0.3, timing)
 
     def test_missing_corner_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            work = make_work(folder, timing="setup slow 100\nhold slow 1\nsetup fast 100\nantenna_nets 0\n")
+            work = make_work(folder, timing="timing_without_hold_fast.rpt")
             with self.assertRaises(flow.FlowError):
                 flow.figures(work)
 
     def test_garbled_or_unconstrained_slack_fails(self):
-        for value in ("1.2x", "nan", "100000000000000000000.0000", "inf"):
-            timing = f"setup slow {value}\nhold slow 1\nsetup fast 100\nhold fast 1\nantenna_nets 0\n"
+        for value in ("garbled", "nan", "unconstrained", "inf"):
             with tempfile.TemporaryDirectory() as folder:
                 with self.assertRaises(flow.FlowError, msg=value):
-                    flow.figures(make_work(folder, timing=timing))
+                    flow.figures(make_work(folder, timing=f"timing_setup_{value}.rpt"))
 
     def test_unknown_line_fails(self):
-        timing = "setup slow 100\nhold slow 1\nsetup fast 100\nhold fast 1\nantenna_nets 0\nError: STA-1234\n"
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(flow.FlowError):
-                flow.figures(make_work(folder, timing=timing))
+                flow.figures(make_work(folder, timing="timing_sta_error.rpt"))
 
     def test_missing_reports_fail(self):
-        for name in ("logs/{}/5_2_route.json", "reports/{}/6_drc.lyrdb", "reports/{}/derated_timing.rpt"):
+        for name in (ROUTE, DRC, TIMING):
             with tempfile.TemporaryDirectory() as folder:
                 work = make_work(folder)
-                (work / name.format(flow.STAGE)).unlink()
+                (work / name).unlink()
                 with self.assertRaises(flow.FlowError, msg=name):
                     flow.figures(work)
 
     def test_garbled_reports_fail(self):
-        with tempfile.TemporaryDirectory() as folder:
-            work = make_work(folder)
-            (work / "logs" / flow.STAGE / "5_2_route.json").write_text('{"detailedroute__route__drc_errors": ')
-            with self.assertRaises(flow.FlowError):
-                flow.figures(work)
-        with tempfile.TemporaryDirectory() as folder:
-            work = make_work(folder)
-            (work / "logs" / flow.STAGE / "5_2_route.json").write_text('{"detailedroute__route__wirelength": 18606}')
-            with self.assertRaises(flow.FlowError):
-                flow.figures(work)
-        with tempfile.TemporaryDirectory() as folder:
-            work = make_work(folder)
-            (work / "reports" / flow.STAGE / "6_drc.lyrdb").write_text("<report-database><items>")
-            with self.assertRaises(flow.FlowError):
-                flow.figures(work)
-        with tempfile.TemporaryDirectory() as folder:
-            work = make_work(folder)
-            (work / "reports" / flow.STAGE / "6_drc.lyrdb").write_text(
-                "<report-database><top-cell>gatmo_selftest</top-cell><categories/><items/></report-database>")
-            with self.assertRaises(flow.FlowError):
-                flow.figures(work)
+        for changes in ({"route": "route_truncated.json"}, {"route": "route_without_drc_errors.json"},
+                        {"drc": "drc_truncated.lyrdb"}, {"drc": "drc_without_categories.lyrdb"}):
+            with tempfile.TemporaryDirectory() as folder:
+                with self.assertRaises(flow.FlowError, msg=changes):
+                    flow.figures(make_work(folder, **changes))
 
     def test_failed_flow_fails(self):
         with tempfile.TemporaryDirectory() as folder:

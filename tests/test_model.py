@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -5,6 +6,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/model"
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 from agreement import errors  # noqa: E402
@@ -51,21 +53,21 @@ class Agreement(unittest.TestCase):
 
 
 class Logs(unittest.TestCase):
-    def finished(self, text, names, code=0):
+    def finished(self, case, names, code=0):
         with tempfile.TemporaryDirectory() as folder:
             deck = Path(folder) / "block.sp"
-            deck.with_suffix(".log").write_text(text)
+            shutil.copy(CASES / case, deck.with_suffix(".log"))
             process = subprocess.Popen([sys.executable, "-c", f"raise SystemExit({code})"])
             return model.finish(process, deck, names)
 
     def test_last_value_is_read(self):
-        self.assertEqual(self.finished("a = 1\na = 2.5e-3\n", ["a"]), {"a": 2.5e-3})
+        self.assertEqual(self.finished("two_values.log", ["a"]), {"a": 2.5e-3})
 
     def test_missing_garbled_failed_or_crashed_runs_fail(self):
-        for text, code in (("b = 1\n", 0), ("a = 1.0,0.0\n", 0), ("a = 1\nError: measure a : out of interval\n", 0),
-                           ("a = 1\n meas tran a when v(x)=2 rise=1 failed!\n", 0), ("a = 1\n", 1)):
-            with self.subTest(text=text, code=code), self.assertRaises(model.BenchError):
-                self.finished(text, ["a"], code)
+        for case, code in (("other_figure.log", 0), ("garbled.log", 0), ("measure_error.log", 0),
+                           ("measure_failed.log", 0), ("one_value.log", 1)):
+            with self.subTest(case=case, code=code), self.assertRaises(model.BenchError):
+                self.finished(case, ["a"], code)
 
 
 class Equation(unittest.TestCase):

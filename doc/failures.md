@@ -72,6 +72,28 @@ Here D is the standing current of a unit and e are the unit errors. At M = 16 th
 
 Attempt 3 removes the nominal delta, and with it the first-order part and the upward skew of the nominal: the ratio at tt went from 7.980 to 7.880, of which 0.06 was the nominal delta's 1/(1 - delta^2) and the rest the Out1 trim. Narrowing the PMOS Out1 unit instead would have held the ratio but lengthened T(M=2) by 0.13 us for each 0.1 um, and T(M=2) at ss_cold (19.13 us) is already close to the 19.2 us of row period_m2. The random part needs the unit errors or D to fall: Out1 as a 2 by 2 array (attempt 2), and larger gm_core mirror units, whose mismatch (0.4 uA on Iq) is what forced Iq up (entry above), so that Iq and D can come down again.
 
+**DC current into vin, third round (row period_ratio).** A DC bench of cmult alone (benches/offset.sp: vin held at 0.5 V through 10 kohm, the ramp off, read after a 30 us transient settle) reads the current into vin at K = 1 and 15 and every unit's current, in 15 s a seed. On the second build it gave 0.119·IB rms at K = 15 over 200 seeds (schematic), Out1 N 55% and Out1 P 39% of the variance, the Out2 groups 6%, with Out2 at 2.25 uA a side and the masters' current at 1.5 (N) and 2.0 uA (P) with sigmas of 0.37 and 0.43 uA. Attempts, each over 200 seeds at tt on the schematic (current into vin at K = 15, rms):
+
+| Attempt | Change | Current into vin | Masters' current, mean (sigma) | Note |
+|---|---|---|---|---|
+| 1 | gm_core units at four times the area, two bypass units, Out1 as two strings of two on both sides | 0.122·IB (0.060 about its mean) | N 1.05 (0.24), P 1.44 (0.31) uA | the PMOS stack's gain against a single unit moved 15% between the K = 1 and K = 15 current densities, so its nominal current into vin was -0.11·IB at K = 15 with +0.12·IB at K = 1; tying the upper device's body to its source gave the same 14% |
+| 2 | as 1, bias units at four times the area | 0.085·IB (0.059) | N 1.04 (0.17), P 1.45 (0.22) uA | the bias chain carried a third of the masters' sigma; bias start-up then took 2.3 to 2.6 us against 2 us |
+| 3 | NMOS stack only, PMOS Out1 single, three bypass units (1.5 uA) | 0.049·IB | N 0.60 (0.16), P 0.89 (0.20) uA | Gm loop margin 52.4 deg at ss_cold (schematic), 66.6 before |
+| 4 | as 3, PMOS output units 47 um2, masters at 2.0 uA | 0.047·IB | N 0.74 (0.15), P 1.25 (0.21) uA | Gm loop 53.1 deg at ss_cold (schematic) |
+| 5 | as 4, masters at 2.5 uA, bias units at twice the area (as built) | 0.053·IB | N 0.93 (0.19), P 1.57 (0.27) uA | Gm loop 57.0 deg at ss_cold (schematic) |
+
+The Gm loop is weakest at K = 15, where each master share and each output unit carries the least current, and its margin there falls with the masters' current: 65.8, 62.4 and 52.4 deg at ss_cold for 3.5, 2.5 and 1.5 uA (schematic). Follower current (20 against 14 uA), a smaller capacitor on fx and no drain junctions on the Out2 units each moved it by less than 1 deg, and 0.43 pF more Cx gave 2.6 deg but raised the reversal step at ff_hot to 19.2 mV. The larger PMOS units cost about 4 deg at K = 15 against the 24 um2 ones at the same current. Attempt 5 balances the two: the current into vin is 5% over the budget of 0.05·IB rms, and the Gm loop keeps its margin on the drawn core.
+
+**Out1's NMOS stack moves the gain with the code (rows period_ratio, period_m2).** With Out1 N as two strings of two, Out2/Out1 was 8.4% over 1 at K = 1 and 4.7% at K = 15, against 5.8% and 4.85% with the single unit, because the stack gains less on a unit at the higher current density of M = 2. The ratio fell to 7.66 at tt and T(M=2) rose to 19.38 us at ss_cold on the schematic, over the 19.2 us of row period_m2. Shrinking the comparator delay on the ramp (62 to 94 ns at 50 mV/us) or vin's 0.15 pF would each have given back under 1%. Fix: the group-1 unit, which M = 2 alone sees against Out1, is 8% narrower than the others (7.36 and 5.15 um against 8 and 5.6 um); the odd codes move by at most 3%/K. The schematic then gives 7.961 at tt and 8.092 at ss_cold, and T(M=2) 16.26 and 18.56 us. The stack also tracks the units differently over temperature: at K = 15 the nominal current into vin is 0.000·IB at tt, -0.110·IB at ss_cold and +0.082·IB at ff_hot (schematic), which lengthens T(M=16) by 1.2% and 0.7% there.
+
+**Follower loop between the switched capacitors (row stability_follower_n).** The follower loops were read at K = 1 and 15 only. At K = 5 to 7 four masters share the current while fx's capacitor, switched with group 8, is still out: at ss_cold on the schematic the NMOS follower loop had 41.6 deg at K = 7 and 43.1 deg at K = 15 with the lower master current. Fix: 0.15 pF on fx with group 8 and 0.1 pF with group 4, and the bench sweeps the followers at K = 1, 3, 5, 7 and 15. Extracted: at least 62.5 deg.
+
+**Bias start-up with larger units (row bias_startup).** With every bias unit at four times the area the ngate and pgate lines each carry nine 32 um2 gates, charged from 0 V by 0.5 and 1 uA, and the bias currents settled 2.34 to 2.63 us after en against the 2 us of row bias_startup (0.54 to 0.59 us before). Fix: bias units at twice the area (w = 2.8, l = 5.6), 1.05 to 1.23 us.
+
+**Supply step, third round (own row supply_step).** On the new units the schematic moved vin by 4.74 mV at ss_cold (1.03 at tt, 1.17 at ff_hot). Read node by node against the ramp line, for a 50 mV step in 0.1 us at M = 16: fr and gp follow vdd first, half-way in about 50 ns, and both overshoot by 4 to 14 mV at 0.1 us; the PMOS drain line dp2 and its cascode gate vcp lag (half-way at 72 and 78 ns); on the NMOS half, dn2 and vcn kick up by 9 and 13 mV at 0.1 us and settle in 0.3 us; x dips 2.5 mV and vin 4.4 mV at 0.2 us, then vin settles 1.2 mV low. Moving one block at a time onto a quiet supply made the figure larger each time (7.6 mV with cascode_ota_n quiet, 5.9 mV with cascode_ota_p quiet, 7.1 mV with gm_core quiet, 10.1 mV with out_mirror quiet), so the halves' answers cancel in part and no single path carries the step. Attempts at ss_cold on the schematic: fr's capacitor back to w = 12 (4.31 mV), 0.25 pF of accumulation capacitor from gp to vdd (4.76 mV), fr's capacitor at w = 4 (5.17 mV). The row stays open with the three earlier and these three records.
+
+**x overshoot, analysis and records (own row x_overshoot).** The lag-lead at the pair's input passes alpha = 0.3 of x's step at once and the rest through the 150 kHz lag pole, so after a reversal the loop first moves x by 2·IB/(alpha·G), 1/alpha times its settled move of 2·IB/G, and then settles without ringing. The overshoot, (1/alpha - 1) of the settled move, is under the row's 25% only for alpha above 0.8, where the lag-lead no longer lowers the crossover and the reversal step at M = 16 returns to the plain-Cx figures (attempt 3 of the compensation table above: 19.6 mV with 7.5 deg of Gm loop margin). The three records are attempts 2 to 4 of that table, with 14% (plain Cx, unstable at K = 15), and 172 to 225% (as built). A lag-lead with its zero at 350 kHz (1.5 pF) gained 4.6 deg of Gm loop margin but lengthened the settling, and the reversal step at M = 2 rose to 18.9 mV at ff_hot. On this build x's overshoot is 152 to 211% (schematic). The row stays open, printed with its best figure, as out of reach on this compensation.
+
 **Cascode loops at K = 1.** With only group 1 enabled, the OTA output line was light and the cascode loops crossed over at 13 to 16 MHz, near the drain-node pole, with 3 and 31 degrees of margin. The first fix was 0.4 pF MIM on each OTA output. The MIM had to go, and no MOS capacitor is inverted at vcn or vcp (each sits about a threshold from its rail), so the OTA tails now run at 0.125 uA from four bias units in series. The loops cross over at 1.7 to 4 MHz with 56 to 82 deg and the outputs carry only wiring.
 
 **PMOS leakage in power-down.** An off pfet_01v8 at l = 0.15 leaks about 57 nA/um at ff, 85 C, against 2 pA/um at l = 0.25 and 2.4 pA/um at l = 0.35. The first logic in the multiplier, the comparators and the bias used l = 0.15. Fix: every pfet that can stand off across the supply is at l = 0.25 or longer (0.35 in the multiplier and bias).
@@ -111,5 +133,7 @@ Attempt 3 removes the nominal delta, and with it the first-order part and the up
 **Temperature bench too short at ss_cold.** tempco found no third rising edge at ss_cold once the Out1 trim had lengthened the periods (period at M = 8 near 76 us at -40 C). Its transient runs 220 us now instead of 160 us.
 
 **Stability bench operating point in one seed.** Over ten seeds at tt, seed 6 printed a Gm loop margin of 0 deg at K = 1 with the ramp's current in x. ngspice had not found the operating point (gmin and source stepping both failed), and the measure kept its old crossover. The bench had flagged the run as failed from ngspice's errors, so the row would have failed rather than passed. With 1000 DC iterations (itl1) the same seed converges and gives 65.0 deg, as it does with gmin at 1e-15. Raising the source-stepping count (itl6) as well broke the nominal run at ss_cold, and a 1 Tohm shunt on every node broke it too, so only itl1 was kept.
+
+**Ready on a supply ramp (rows poweron_first_m2, poweron_first_m16).** With vdd ramped from 0 V in 10 us and en high throughout, ready followed the supply up, clk_out rose with vdd, and the first period read 78 to 80% short at M = 2 and 98% at M = 16 at tt, ss_cold and ff_hot (extracted cmult, second build). Cause: the wake capacitor ran from vss to ramp and was precharged to vdd only while on was low, so on a supply ramp with en already high it started at 0 V, which reads as a finished wake. Fix: the capacitor stands between vdd and ramp (a 14/20 pfet in accumulation, gate on vdd), empty in power-down and at power-on alike, so the copy must always charge it in full; the wake is 9.9 to 10.6 us and the first period on the ramp is within 1.8% of the settled one. A pfet mirror charging a capacitor to vss up from 0 V also mended the ramp, but cutting the mirror at ready disturbed i_wake and moved settle_us to 10 us, so it was dropped.
 
 **Impedance phase read short of the band edges.** The zin bench took the largest phase error over its AC points (20 a decade from 500 Hz), and the points nearest the band's top edge are 56.2 kHz at M = 2 and 7.08 kHz at M = 16, where the error is still rising. At tt on the extracted core, with the top plate at 0.5 V, it read 2.83 and 3.44 deg against 3.13 and 3.77 deg at the edges. The bench now also reads the error at both edges of each band, by interpolation, and takes the worst. Every corner moved by up to 0.32 deg (3.89 deg at M = 16, tt), against the 10 deg of rows phase_m2 and phase_m16.
