@@ -18,6 +18,7 @@ module selftest_tb;
   logic       en_user = 1'b0;
   logic       en_intact = 1'b1;  // the macro's enable wire, opened to stop clk_out
   real        period_factor [0:15];  // period of each code against the model's own, set through ib
+  real        to_line [0:15];        // factor that puts a code's period on M/2 times the period at M = 2
   real        ib;
   logic       ib_open = 1'b0;  // the macro's ib pin left open
 
@@ -166,8 +167,25 @@ module selftest_tb;
                    TIMEOUT_US, TIMEOUT_US + 2.0);
   endtask
 
+  // Sets code's period to factor times M/2 times the period at M = 2, the line that the self-test
+  // judges against; the model's own codes lie up to a few percent off it
+  task automatic off_line(input logic [3:0] code, input real factor);
+    period_factor[code] = factor * to_line[code];
+  endtask
+
   // CASES
   initial begin
+    // Each code's period in the model, run outside test mode
+    for (int code = 1; code <= 15; code++) begin
+      real period_us;
+      start_case($sformatf("period of code %0d", code), code[3:0], 1'b1);
+      while (osc_rises.size() < 4) #(POLL_NS);
+      period_us = (osc_rises[3] - osc_rises[2]) / 1000.0;
+      if (code == 1) period_m2_us = period_us;
+      to_line[code] = (code + 1) / 2.0 * period_m2_us / period_us;
+      $display("code %0d: period %0.3f us, %+0.2f%% against the line", code, period_us, 100.0 * (1.0 / to_line[code] - 1.0));
+    end
+
     // Healthy macro
     start_case("healthy");
     start_test();
@@ -202,42 +220,42 @@ module selftest_tb;
     wait_done(LIMIT_US);
     expect_outcome(1'b1, 4'd0, steps(1, 15));
 
-    // One code 6.5% off
-    start_case("code 9 long by 6.5%");
-    period_factor[9] = 1.065;
+    // One code 6.5% off the line
+    start_case("code 9 long of the line by 6.5%");
+    off_line(9, 1.065);
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd9, steps(1, 9));
 
-    start_case("code 15 long by 6.5%");
-    period_factor[15] = 1.065;
+    start_case("code 15 long of the line by 6.5%");
+    off_line(15, 1.065);
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd15, steps(1, 15));
 
-    start_case("code 4 short by 6.5%");
-    period_factor[4] = 0.935;
+    start_case("code 4 short of the line by 6.5%");
+    off_line(4, 0.935);
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd4, steps(1, 4));
 
-    // One code 3% off
-    start_case("code 12 long by 3%");
-    period_factor[12] = 1.03;
+    // One code 3% off the line
+    start_case("code 12 long of the line by 3%");
+    off_line(12, 1.03);
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b1, 4'd0, steps(1, 15));
 
-    start_case("code 2 short by 3%");
-    period_factor[2] = 0.97;
+    start_case("code 2 short of the line by 3%");
+    off_line(2, 0.97);
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b1, 4'd0, steps(1, 15));
 
-    // Two codes off
-    start_case("codes 5 and 11 off by 7%");
-    period_factor[5] = 0.93;
-    period_factor[11] = 1.07;
+    // Two codes off the line
+    start_case("codes 5 and 11 off the line by 7%");
+    off_line(5, 0.93);
+    off_line(11, 1.07);
     start_test();
     wait_done(LIMIT_US);
     expect_outcome(1'b0, 4'd5, steps(1, 5));
