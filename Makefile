@@ -2,6 +2,8 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/gatmo.toml
+# Cores for the runs outside CI: all of this machine's
+JOBS ?= $(shell nproc)
 BENCHES := osc zin reversal comparator stability startup pd tempco codes ramp cosim poweron
 
 .PHONY: all test unit signoff clean netlists layout offset mismatch crossings plots logic flow tb_params $(BENCHES)
@@ -26,19 +28,19 @@ tb_params: layout
 # DC current into the held top plate over 200 fixed seeds at tt, outside CI; the bench reads device
 # currents, so it runs on the schematic
 offset:
-	$(SIGNOFF) sim $(CONFIG) offset --corner tt --schematic --samples 200 -j 6 --out build/offset
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --schematic --samples 200 -j $(JOBS) --out build/offset
 	python3 benches/offset.py build/offset > build/offset/offset.md
 
 # Period ratio over 200 fixed seeds at tt, outside CI, and the offset run; writes doc/mismatch.md
 mismatch: layout offset
 	# signoff sim exits 1 when a seed misses a row; mismatch.py reads every run and fails on a void one
-	-$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 200 -j 6 --out build/mismatch
+	-$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 200 -j $(JOBS) --out build/mismatch
 	python3 benches/mismatch.py build/mismatch > build/mismatch/mismatch.md
 	cat build/mismatch/mismatch.md build/offset/offset.md > doc/mismatch.md
 
 # Each block's shortest bench and start16 at the crossings in benches/crossings.toml, outside CI
 crossings: layout
-	python3 benches/crossings.py --signoff $(SIGNOFF) -j 3
+	python3 benches/crossings.py --signoff $(SIGNOFF) -j $(JOBS)
 
 # Datasheet plots from fresh runs at tt on the extracted core, outside CI
 plots: layout

@@ -40,27 +40,36 @@ def read_sample(log):
         match = LINE.match(line.strip()) or EDGE.match(line.strip())
         if not match or match.group(1) not in FIGURES + EDGES + EDGES_M2:
             continue
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise RunError(f"{log}: unreadable value in '{line.strip()}'") from error
-        if not math.isfinite(value):
-            raise RunError(f"{log}: non-finite value in '{line.strip()}'")
-        values[match.group(1)] = value
+        values[match.group(1)] = number(log, line, match.group(2))
     return values
 
 
-def read_run(folder):
-    runs = sorted((Path(folder) / "spec/osc").glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+def number(log, line, text):
+    """A printed figure as a float; an unreadable or non-finite one is an error of the run."""
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise RunError(f"{log}: unreadable value in '{line.strip()}'") from error
+    if not math.isfinite(value):
+        raise RunError(f"{log}: non-finite value in '{line.strip()}'")
+    return value
+
+
+def sample_logs(folder, bench):
+    """The run.log of every sample of a `signoff sim BENCH --samples N` run, by seed."""
+    runs = sorted((Path(folder) / "spec" / bench).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not runs:
-        raise RunError(f"{folder}: no osc samples")
-    samples = {}
+        raise RunError(f"{folder}: no {bench} samples")
+    logs = {}
     for run in runs:
-        log = run / "run.log"
-        if not log.is_file():
+        if not (run / "run.log").is_file():
             raise RunError(f"{run}: no run.log")
-        samples[int(run.name.rsplit("_", 1)[1])] = read_sample(log)
-    return samples
+        logs[int(run.name.rsplit("_", 1)[1])] = run / "run.log"
+    return logs
+
+
+def read_run(folder):
+    return {seed: read_sample(log) for seed, log in sample_logs(folder, "osc").items()}
 
 
 def dc_share(values, edges=EDGES):
@@ -135,8 +144,7 @@ def report(samples, low, high, source):
            f"| sigma | {sigma:.4f} ({100 * sigma / mean:.2f}%) |",
            f"| lowest, highest | {min(ratios):.4f}, {max(ratios):.4f} |",
            f"| seeds outside {low} to {high} | {len(outside)} |",
-           f"| seeds that did not oscillate as measured (left out above) | {len(failed)} |",
-           f"| DC current into vin at M = 16, mean and rms ({len(with_dc)} seeds) | {dc_mean:+.3f}·IB, {dc_rms:.3f}·IB |", "",
+           f"| seeds that did not oscillate as measured (left out above) | {len(failed)} |", "",
            "## Dominant block", "",
            f"The ratio of the emulated capacitances at M = 16 and M = 2, taken from the ramp slopes in the same runs, "
            f"explains {100 * multiplier:.0f}% of the variance of ln(T16/T2). That part is the multiplier's own "

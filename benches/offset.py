@@ -15,8 +15,9 @@ GROUPS = (1, 2, 4, 8)
 CODES = (1, 15)
 
 
-class RunError(Exception):
-    pass
+# The run-folder walker, the figure reader and their error are the mismatch report's
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from mismatch import RunError, number, sample_logs  # noqa: E402
 
 
 def ib_ua(corner="tt"):
@@ -45,13 +46,7 @@ def read_sample(log):
         match = LINE.match(line.strip())
         if not match or match.group(1) not in NAMES:
             continue
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise RunError(f"{log}: unreadable value in '{line.strip()}'") from error
-        if not math.isfinite(value):
-            raise RunError(f"{log}: non-finite value in '{line.strip()}'")
-        values[match.group(1)] = value
+        values[match.group(1)] = number(log, line, match.group(2))
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise RunError(f"{log}: no {', '.join(missing[:3])}")
@@ -59,15 +54,7 @@ def read_sample(log):
 
 
 def read_run(folder):
-    runs = sorted((Path(folder) / "spec/offset").glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if not runs:
-        raise RunError(f"{folder}: no offset samples")
-    samples = {}
-    for run in runs:
-        log = run / "run.log"
-        if not log.is_file():
-            raise RunError(f"{run}: no run.log")
-        samples[int(run.name.rsplit("_", 1)[1])] = read_sample(log)
+    samples = {seed: read_sample(log) for seed, log in sample_logs(folder, "offset").items()}
     if len(samples) < 3:
         raise RunError(f"{folder}: fewer than three samples")
     return samples
@@ -123,6 +110,12 @@ def shares(samples, ib_ua, code=15):
     return out
 
 
+def gain_per_unit(values, code):
+    """Out2's current over K times Out1's, both halves together."""
+    out1 = (values[f"out1_n_k{code}_ua"] + values[f"out1_p_k{code}_ua"]) / 2
+    return (values[f"out2_n_k{code}_ua"] + values[f"out2_p_k{code}_ua"]) / (2 * code * out1)
+
+
 def report(samples, source, ib_ua):
     seeds = len(samples)
     out = ["## DC current into vin (offset bench)", "",
@@ -135,6 +128,10 @@ def report(samples, source, ib_ua):
     out.append("| current into vin, mean (IB) | " + " | ".join(f"{statistics.mean(delta[code]):+.4f}" for code in CODES) + " |")
     out.append("| current into vin, rms (IB) | " + " | ".join(f"{rms(delta[code]):.4f}" for code in CODES) + " |")
     out.append("| current into vin, largest (IB) | " + " | ".join(f"{max(delta[code], key=abs):+.4f}" for code in CODES) + " |")
+    gain = {code: [gain_per_unit(values, code) for values in samples.values()] for code in CODES}
+    out.append("| Out2 to Out1 gain a unit, mean (sigma) | " + " | ".join(
+        f"{statistics.mean(gain[code]):.4f} ({100 * statistics.stdev(gain[code]) / statistics.mean(gain[code]):.2f}%)"
+        for code in CODES) + " |")
     for side, label in (("n", "NMOS"), ("p", "PMOS")):
         for name, what in (("master", "masters"), ("out1", "Out1"), ("out2", "Out2")):
             cells = []
@@ -142,6 +139,11 @@ def report(samples, source, ib_ua):
                 values = [sample[f"{name}_{side}_k{code}_ua"] for sample in samples.values()]
                 cells.append(f"{statistics.mean(values):.3f} ({statistics.stdev(values):.3f})")
             out.append(f"| {label} {what}, mean (sigma) (uA) | " + " | ".join(cells) + " |")
+    # The periods go as 1 + K·gain plus the fixed terms, so M = 16 against M = 2 moves with this
+    linear = [(1 + 15 * high) / (1 + low) for low, high in zip(gain[1], gain[15])]
+    out += ["", "The gain a unit is (Out2 n + Out2 p)/(2·K·Out1), with Out1 the mean of its two halves. "
+            f"The linear part of the period ratio that it sets, (1 + 15·gain(15))/(1 + gain(1)), has a sigma of "
+            f"{100 * statistics.stdev(linear) / statistics.mean(linear):.2f}% over the seeds."]
     out += ["", "Share of the variance of the current into vin at K = 15 that each unit's error carries "
             "(its covariance with the current, over its variance):", "", "| Part | Share |", "|---|---|"]
     for name, value in shares(samples, ib_ua).items():

@@ -29,6 +29,7 @@ vhold vhold 0 0.5
 rhold vhold vin 10k
 
 .save v(vin) i(vhold)
+
 * DEVICE CURRENTS
 * Read from the devices, so the bench runs on the schematic only: the extracted core renumbers them.
 .save @m.xdut.xout.xmn0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xout.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xout.xmn2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xout.xmn3.msky130_fd_pr__nfet_01v8[id]
@@ -73,6 +74,7 @@ foreach code 1 15
       meas tran id avg @m.xdut.xout.xm{$side}{$unit}.msky130_fd_pr__{$kind}_01v8[id] from=26u to=30u
       let master = master + abs(id)*1e6
     end
+    * Out1: the lower device of each NMOS string, and the single PMOS unit
     set strings = ( 0 2 )
     if $half = 2
       set strings = ( 0 )

@@ -252,7 +252,7 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
      - gm_core units at four times the area and bias units at twice, so the masters' sigma fell
        to 0.19 (N) and 0.26 uA (P); masters at 3 uA in all, so Out2 carries 1.7 uA a side at
        K = 15; NMOS Out1 as two strings of two; PMOS output units at 47 um2. The DC bench gives
-       0.065·IB rms at K = 15 against 0.119·IB before (doc/mismatch.md, doc/failures.md).
+       0.069·IB rms at K = 15 against 0.119·IB before (doc/mismatch.md, doc/failures.md).
      - offset bench (make offset); make mismatch (doc/mismatch.md); row period_ratio over ten seeds
      - yes
    * - S2
@@ -278,9 +278,9 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
    * - S5
      - T(M=2) at ss_cold was 19.14 us against the 19.2 us of row period_m2.
      - high
-     - The group-1 unit is 8% narrower than the others, which takes back the extra gain that the
-       NMOS Out1 stack has at the M = 2 current; 18.72 us at ss_cold on the drawn core, 2.5%
-       inside the row.
+     - The group-1 unit is about 10% narrower than the others, which takes back the extra gain that the
+       NMOS Out1 stack has at the M = 2 current; 18.57 us at ss_cold on the drawn core in CI
+       (osc, extracted cmult), 3.3% inside the row.
      - osc at ss_cold, row period_m2
      - yes
    * - S6
@@ -288,7 +288,8 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
      - medium
      - x_overshoot: analysis and three records in doc/failures.md, kept open as out of reach on
        this compensation. supply_step: a node-by-node reading and three more attempts on the new
-       units, kept open with its best figure.
+       units, 4.31 mV at best on the schematic at ss_cold, kept open as out of reach with its best
+       figure. Both rows carry their three records in out_of_reach in signoff/gatmo.toml.
      - osc, own rows x_overshoot and supply_step (pending)
      - yes
    * - S7
@@ -367,24 +368,34 @@ Period ratio budget
 -------------------
 
 The limit on T(M=16)/T(M=2) is 7.52 to 8.48 (8 within 6%) at every corner and over the mismatch
-run, and we aim the nominal within 2% of 8. The budget has three parts.
+run. The third build holds itself to a tighter budget, at tt and K = 15 unless stated:
 
-* Nominal. The Out1 trim cancels vin's capacitance, the comparator delays and the code-dependent
-  part of the reversal step. On the extracted core the ratio is 7.879 at tt, 7.849 at ss_cold and
-  7.876 at ff_hot, 1.5 to 1.9% under 8, which leaves 4.2% to the lower limit and 7.9% to the
-  upper one.
-* Linear mismatch. The Out2/Out1 gain is set by one Out1 unit and, at M = 2, by the single
-  group-1 unit. With units of 2.2 to 2.3% current sigma this gives about 1.6% sigma on the
-  ratio, which needs 4.8% at three sigma against the 4.2% below the nominal.
-* DC current into vin. Its error delta adds 1/(1 - (delta/IB)^2) to T(M=16) and only ever raises
-  the ratio. Holding three sigma inside the 7.9% above the nominal needs a delta sigma under
-  0.09·IB at M = 16.
+* the DC current into vin at most 0.05·IB rms (its term 1/(1 - (delta/IB)^2) is then under 0.25%
+  at one sigma and 2.3% at three);
+* the Out2 to Out1 gain error at most 1% sigma;
+* the ratio's sigma at most 1.5% over 200 seeds, with none outside 7.52 to 8.48;
+* the nominal ratio within 1% of 8 at every corner.
 
-The 200-seed run on the extracted core (doc/mismatch.md) gives a DC current of 0.152·IB rms, 1.7
-times the budget, and a ratio sigma of 4.1%, with 22 seeds outside the limits. The budget does
-not close, and row period_ratio stays open. Units of four times the area in gm_core, so that the
-masters' current can fall back toward 0.75 uA, together with a 2 by 2 Out1 would bring the DC
-current near 0.07·IB.
+Measured against it:
+
+* DC current into vin: 0.069·IB rms over 200 seeds on the schematic (offset bench), 38% over the
+  budget. The masters' current that would bring it to 0.05·IB (2.5 uA instead of 3 uA) left the Gm
+  loop under 45 deg at K = 15 in one seed of ten on the drawn core (41.5 deg), and the Gm loop row
+  over ten seeds binds; doc/failures.md has the six sizings and their figures. Missed.
+* Gain error: the offset bench's Out2 to Out1 gain a unit has a sigma of 0.96% at K = 15 (1.35%
+  at K = 1), and the linear part of the ratio that the two set has a sigma of 0.84% (doc/mismatch.md);
+  met at K = 15.
+* Ratio over 200 seeds (``make mismatch``, drawn core at tt, doc/mismatch.md): mean 7.949,
+  sigma 1.39%, 7.553 to 8.329, none outside 7.52 to 8.48; met. The second build gave a sigma of
+  4.1% with 22 seeds outside.
+* Nominal ratio: 7.942, 8.056 and 7.980 at tt, ss_cold and ff_hot on the drawn core, within 0.7%
+  of 8; met.
+
+The ratio's budget holds although the DC current misses its own: the current enters T(M=16)
+squared, so 0.069·IB rms adds 0.5% to the ratio at one sigma; over the 200 seeds that term
+explains 29% of the variance of the ratio, and the linear gain error most of the rest. The osc
+runs read the DC current from the ramp times as 0.078·IB rms at M = 16, which also holds the
+mismatch of the ramp's source and sink.
 
 Changes to the plan
 -------------------
@@ -401,10 +412,15 @@ Changes to the plan
   (alpha 0.3, zero near 500 kHz), instead of a large Cx alone.
 * Cplaced is the only MIM. Every other capacitor is a MOS capacitor on a quiet line, and the pair
   takes its reference through a filter.
-* Out1 is narrower than an Out2 unit (7.64 against 8 um for the NMOS half, 3.65 against 4 um for
-  the PMOS half), so T is proportional to M with vin's capacitance and the comparator delays
-  included, and the two halves of Out2 carry equal standing current at K = 15.
-* The fold carries 2.25 uA a side, and one bypass unit a side leaves 1.75 uA to the masters, so
-  a reversal cannot cut off either half and the masters' current stays well above its mismatch.
+* Out1 is narrower than an Out2 unit (7.03 against 8 um for each device of the NMOS strings, 5.11
+  against 5.6 um for the PMOS unit), so T is proportional to M with vin's capacitance and the
+  comparator delays included, and the two halves of Out2 carry equal standing current at K = 15.
+* The fold carries 2.25 uA a side, and one and a half bypass units a side leave 3 uA in all to the
+  masters, so a reversal cannot cut off either half and the masters' current stays well above its
+  mismatch (0.19 and 0.26 uA sigma, with gm_core's units at four and bias's at twice the area).
+* Out1's NMOS half is two strings of two units, the PMOS output units are 47 um2, and groups 1, 2
+  and 4 are narrower than group 8, so that Out2/Out1 stays close to K(1 + eps) at every code.
+* The wake capacitor stands between vdd and its ramp node, so a supply ramp with en high gets the
+  full wake.
 * The SR latch drives the ramp through a C-element on both latch nodes, so a runt on hi or lo
   cannot turn the ramp.

@@ -1,11 +1,12 @@
 """Checks of benches/mismatch.py on run folders with known answers."""
 import importlib.util
 import math
-import shutil
 import statistics
 import tempfile
 import unittest
 from pathlib import Path
+
+from runfolders import make_run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/mismatch"
@@ -14,20 +15,9 @@ mismatch = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(mismatch)
 
 
-def make_run(folder, case):
-    """Lays out the case's tt_sample_N.log files as spec/osc/tt_sample_N/run.log."""
-    logs = list((CASES / case).glob("*.log"))
-    if not logs:
-        raise FileNotFoundError(CASES / case)
-    for log in logs:
-        run = Path(folder) / "spec/osc" / log.stem
-        run.mkdir(parents=True)
-        shutil.copy(log, run / "run.log")
-
-
 def report_of(case):
     with tempfile.TemporaryDirectory() as folder:
-        make_run(folder, case)
+        make_run(folder, CASES / case, "osc")
         return mismatch.report(mismatch.read_run(folder), 7.52, 8.48, folder)
 
 
@@ -84,7 +74,7 @@ class Mismatch(unittest.TestCase):
     def test_garbled_or_missing_input_fails(self):
         for case in ("garbled_ratio", "non_finite_ratio"):
             with tempfile.TemporaryDirectory() as folder:
-                make_run(folder, case)
+                make_run(folder, CASES / case, "osc")
                 with self.assertRaises(mismatch.RunError, msg=case):
                     mismatch.read_run(folder)
         with tempfile.TemporaryDirectory() as folder:

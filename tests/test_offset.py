@@ -7,6 +7,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from runfolders import make_run
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/offset"
 SPEC = importlib.util.spec_from_file_location("offset", ROOT / "benches/offset.py")
@@ -15,20 +17,9 @@ SPEC.loader.exec_module(offset)
 OUT1, OUT2 = 0.9, 15.0  # standing currents at K = 15 in every case, uA
 
 
-def make_run(folder, case):
-    """Lays out the case's tt_sample_N.log files as spec/offset/tt_sample_N/run.log."""
-    logs = list((CASES / case).glob("*.log"))
-    if not logs:
-        raise FileNotFoundError(CASES / case)
-    for log in logs:
-        run = Path(folder) / "spec/offset" / log.stem
-        run.mkdir(parents=True)
-        shutil.copy(log, run / "run.log")
-
-
 def report_of(case):
     with tempfile.TemporaryDirectory() as folder:
-        make_run(folder, case)
+        make_run(folder, CASES / case, "offset")
         return offset.report(offset.read_run(folder), folder, offset.ib_ua())
 
 
@@ -66,6 +57,14 @@ class KnownAnswers(unittest.TestCase):
         self.assertIn("| current into vin, largest (IB) | -0.0600 | -0.9000 |", text)
         self.assertIn("| NMOS Out2, mean (sigma) (uA) | 1.002 (0.019) | 15.030 (0.289) |", text)
 
+    def test_gain(self):
+        # Out2 n is s·K uA for s = 0.99, 1.01, 1, 0.98 and 1.03, Out2 p is K uA and Out1 0.9 uA, so
+        # the gain a unit is (1 + s)/1.8 at both codes: mean 1.1122, sigma 0.019235/2.002 = 0.96%,
+        # and (1 + 15·gain)/(1 + gain) has a sigma of 0.40%
+        text = report_of("out1_n_error")
+        self.assertIn("| Out2 to Out1 gain a unit, mean (sigma) | 1.1122 (0.96%) | 1.1122 (0.96%) |", text)
+        self.assertIn("has a sigma of 0.40% over the seeds.", text)
+
 
 class Failures(unittest.TestCase):
     def failure(self, folder):
@@ -79,7 +78,7 @@ class Failures(unittest.TestCase):
         for case, reason in (("missing_figure", "no out1_p_k15_ua"), ("unreadable_value", "unreadable value"),
                              ("non_finite_value", "non-finite value"), ("error_line", "Error: measure")):
             with self.subTest(case), tempfile.TemporaryDirectory() as folder:
-                make_run(folder, "out1_n_error")
+                make_run(folder, CASES / "out1_n_error", "offset")
                 shutil.copy(CASES / f"broken/{case}.log", Path(folder) / "spec/offset/tt_sample_3/run.log")
                 self.assertIn(reason, self.failure(folder))
 

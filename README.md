@@ -26,7 +26,7 @@ The datasheet, with every row at each corner and the main curves, is doc/datashe
                  +-------------- cmult -----------------+                 v
  k[3:0] -------> | gm_core -> out_mirror (Out1, Out2)   |<---- vin <---- ramp (IB source and sink,
                  | cascode_ota_n, cascode_ota_p         |                steering switches, diode dumps)
-                 | lag-lead at the pair input, Cx 5.2 pF|
+                 | lag-lead at the pair input, Cx 5.6 pF|
                  | Cplaced 5 pF, plate switches         |
                  +--------------------------------------+
  en ---> wake --> ready (plates released, first up-ramp)
@@ -43,74 +43,89 @@ The datasheet, with every row at each corner and the main curves, is doc/datashe
 
 ## Multiplier
 
-We compensate the Gm loop with Cx (5.2 pF) at x and a lag-lead network at the pair's input
+We compensate the Gm loop with Cx (5.6 pF) at x and a lag-lead network at the pair's input
 (0.7 Mohm and 0.3 Mohm with 1 pF, alpha 0.3, zero near 500 kHz), so the loop crosses over near
-2 MHz on a small Cx. The masters share a fixed current (1.75 uA) between M/2 units at every code,
-so the standing current of a unit follows 1/M and the loop gain is the same at every code. The
-fold carries 2.25 uA a side and one bypass unit a side takes 0.5 uA back, which leaves room for
-the pair's current after a reversal. Out1 is narrower than an Out2 unit, so that Out2/Out1 is
-K(1 + eps) and the periods stay proportional to M with vin's capacitance and the comparator
-delays included. The NMOS Out1 unit is trimmed so that the two halves of Out2 carry equal
-standing current at K = 15.
+1.7 MHz on a small Cx. The masters share a fixed current (3 uA in all) between M/2 units at every
+code, so the standing current of a unit follows 1/M and the loop gain is the same at every code.
+The fold carries 2.25 uA a side and one and a half bypass units a side take 0.75 uA back, which
+leaves room for the pair's current after a reversal.
+
+Out2's standing current at K = 15 (1.7 uA a side) multiplies Out1's unit error into a DC current
+in vin, which lengthens T(M=16) as 1/(1 - (delta/IB)^2). Out1's NMOS half is therefore two strings
+of two units (the unit's W/L at four times its area), the PMOS output units are 47 um2, and every
+current unit of gm_core and of bias is enlarged (four and two times the area), so that the masters'
+current, a small remainder of the fold and tail currents, has a sigma of 0.19 and 0.26 uA. Out1 is
+narrower than an Out2 unit, so that Out2/Out1 is K(1 + eps) and the periods stay proportional to M
+with vin's capacitance and the comparator delays included. The NMOS stack gains more on a unit at
+the higher current of the low codes, so groups 1, 2 and 4 are narrower than group 8.
 
 Cplaced is the only MIM capacitor. Cx, the lag capacitor, the reference filter and the
 decoupling are nfet_01v8 capacitors whose channels sit on x, vref or the filter node, each in
 inversion from the first edge of en. The master node fr carries an accumulation pfet tied to vdd,
-and fx an nfet switched in with group 8.
+and fx nfets switched in with groups 4 and 8.
 
 ## Results
 
-Schematic figures are from `signoff sim signoff/gatmo.toml BENCH --corner tt,ss_cold,ff_hot
---schematic --samples 0`, and extracted figures from the same command without `--schematic`,
-which runs cmult from its drawn layout with C-only extraction and every other block from its
-schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high)
-and ff_hot (1.98 V, 85 C, low). Each cell gives schematic / extracted.
+Figures are from `signoff run signoff/gatmo.toml` (the CI run), which simulates cmult from its drawn
+layout with C-only extraction and every other block from its schematic. Corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+Schematic figures of this build were used while sizing and are in doc/failures.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| period at M = 2 (us) | 14.4 to 17.6 at tt, 12.8 to 19.2 | 16.51 / 16.66 | 18.97 / 19.14 | 14.41 / 14.54 | osc |
-| period ratio T16/T2, nominal devices | 7.52 to 8.48 | 7.894 / 7.879 | 7.873 / 7.849 | 7.880 / 7.876 | osc |
-| first period error at M = 2 (%) | 5 | 0.99 / 1.05 | 0.06 / 0.09 | 1.24 / 1.50 | osc |
-| first period error at M = 16 (%) | 5 | 1.37 / 1.41 | 0.34 / 0.37 | 1.77 / 1.79 | osc |
-| triangle at M = 2 (mV) | 368 to 432 | 404.6 / 404.7 | 405.1 / 405.4 | 405.4 / 404.8 | osc |
-| supply current at M = 16 (uA) | 80 at tt | 75.96 / 75.35 | 82.15 / 80.77 | 71.29 / 71.16 | osc |
-| vin jump for a 50 mV vdd step (mV) | 4 (own row) | 0.87 / 2.07 | 3.91 / **6.32** | 0.79 / 0.28 | osc |
-| x overshoot after a reversal (%) | 25 (own row) | **163.9 / 188.3** | **195.6 / 227.1** | **144.9 / 164.9** | osc |
-| impedance phase error, M = 2 (deg) | 10 | 3.66 / 3.63 | 2.80 / 2.85 | 5.55 / 5.49 | zin |
-| impedance phase error, M = 16 (deg) | 10 | 3.82 / 3.89 | 3.63 / 3.69 | 3.93 / 3.97 | zin |
-| reversal step, worst of M = 2 and 16 (mV) | 20 | 15.41 / 15.58 | 13.06 / 13.20 | 17.62 / 17.79 | reversal |
+| period at M = 2 (us) | 14.4 to 17.6 at tt, 12.8 to 19.2 | 16.28 | 18.57 | 14.24 | osc |
+| period ratio T16/T2, nominal devices | 7.52 to 8.48 | 7.942 | 8.056 | 7.980 | osc |
+| period ratio T16/T2, ten seeds | 7.52 to 8.48 | 7.789 to 8.329 | | | osc |
+| first period error at M = 2 (%) | 5 | 1.26 | 0.35 | 1.55 | osc |
+| first period error at M = 16 (%) | 5 | 1.76 | 0.90 | 1.98 | osc |
+| first period error on a supply ramp, M = 2 (%) | 5 (own row) | 1.05 | 0.23 | 1.61 | poweron |
+| first period error on a supply ramp, M = 16 (%) | 5 (own row) | 1.76 | 0.92 | 2.03 | poweron |
+| triangle at M = 2 (mV) | 368 to 432 | 404.5 | 404.6 | 405.2 | osc |
+| supply current at M = 16 (uA) | 80 at tt | 66.05 | 63.76 | 67.24 | osc |
+| supply current at M = 16, ten seeds (uA) | 80 (own row) | 63.5 to 71.2 | | | osc |
+| vin jump for a 50 mV vdd step (mV) | 4 (own row) | 2.34 | **6.54** | 0.69 | osc |
+| x overshoot after a reversal (%) | 25 (own row) | **174.3** | **213.3** | **151.7** | osc |
+| impedance phase error, M = 2 (deg) | 10 | 3.27 | 2.79 | 3.55 | zin |
+| impedance phase error, M = 16 (deg) | 10 | 4.08 | 3.86 | 4.13 | zin |
+| reversal step, worst of M = 2 and 16 (mV) | 20 | 16.94 | 14.17 | 19.33 | reversal |
 | comparator_lo delay, 20 mV step (us) | 0.15 | 0.023 | 0.023 | 0.023 | comparator |
 | comparator_hi delay, 20 mV step (us) | 0.15 | 0.044 | 0.058 | 0.042 | comparator |
-| Gm loop margin (deg) | 45 | 69.0 / 62.7 | 66.6 / 59.1 | 69.3 / 62.5 | stability |
-| NMOS line-follower loop margin (deg) | 45 (own row) | **40.9** / 54.1 | **41.6** / 53.8 | **41.1** / 54.5 | stability |
-| PMOS line-follower loop margin (deg) | 45 (own row) | 62.9 / 66.2 | 66.6 / 69.5 | 54.8 / 59.9 | stability |
-| NMOS cascode loop margin (deg) | 45 | 67.4 / 79.5 | 49.1 / 64.9 | 67.0 / 79.0 | stability |
-| PMOS cascode loop margin (deg) | 45 | 67.7 / 79.9 | 69.4 / 80.7 | 70.2 / 80.6 | stability |
-| bias start-up (us) | 2 | 0.54 | 0.59 | 0.54 | startup |
-| power-down current (nA) | 200 at ff_hot | 0.74 / 0.92 | 0.81 / 1.07 | 1.63 / 1.76 | pd |
-| period change -40 to 85 C at M = 8 (%) | 1 (stretch) | **1.52 / 1.53** | **1.80 / 1.79** | **1.40 / 1.40** | tempco |
-| periods at K = 2, 3, 4, 7, 8 against the line (%) | 5 at tt (own row) | 0.63 / 0.80 | | | codes |
+| Gm loop margin (deg) | 45 | 59.5 | 57.7 | 58.8 | stability |
+| Gm loop margin, ten seeds (deg) | 45 (own row) | 55.4 to 62.4 | | | stability |
+| NMOS line-follower loop margin (deg) | 45 (own row) | 52.4 | 49.6 | 54.6 | stability |
+| PMOS line-follower loop margin (deg) | 45 (own row) | 52.3 | 51.9 | 49.9 | stability |
+| NMOS cascode loop margin (deg) | 45 | 78.8 | 68.6 | 78.3 | stability |
+| PMOS cascode loop margin (deg) | 45 | 74.7 | 74.7 | 76.3 | stability |
+| bias start-up (us) | 2 | 1.13 | 1.23 | 1.05 | startup |
+| power-down current (nA) | 200 at ff_hot | | | 1.88 | pd |
+| period change -40 to 85 C at M = 8 (%) | 1 (stretch) | 0.88 | **1.16** | 0.77 | tempco |
+| periods at K = 2, 3, 4, 7, 8 against the line (%) | 5 at tt (own row) | 2.28 | | | codes |
 | MOS capacitor, least share over its range (%) | 70 (own row) | 90.5 | 97.0 | 77.3 | moscaps |
 
-Figures in bold miss their limit. The NMOS follower loop meets its row only with the drawn fx
-line, whose 98 fF of wiring adds to the master node's capacitor. The supply current at ss_cold
-and ff_hot is printed for reference, since the row holds at tt. The codes bench switches the code
-at fixed times sized for the periods at tt, so it is read at tt only. Benches of blocks without
-a layout (comparators, bias start-up, MOS capacitors) give one figure.
+Figures in bold miss their limit. The nominal ratios and the supply current at ss_cold and ff_hot
+are from `signoff sim signoff/gatmo.toml osc --corner tt,ss_cold,ff_hot --samples 0` on the same
+netlists, since the CI rows print the ratio over seeds and the supply current at tt. The codes
+bench switches the code at fixed times sized for the periods at tt, so it is read at tt only.
+The follower loops are read at K = 1, 3, 5, 7 and 15, and the Gm loop at K = 1, 2, 4, 6, 8 and 15.
 
 The period ratio over mismatch is in doc/mismatch.md (`make mismatch`, 200 fixed seeds at tt,
-extracted core). The mean is 8.001 with a sigma of 4.1%, and 22 seeds lie outside 7.52 to 8.48,
-most of them high. The DC current that the two halves of Out2 leave in vin (0.15·IB rms at
-M = 16) accounts for most of the spread, and row period_ratio stays open. The CI run holds ten
-seeds at tt, which span 7.73 to 9.06. The Gm loop over ten seeds keeps at least 54.5 deg at tt in CI, and
-48.5 deg at ss_cold and 55.8 deg at ff_hot in a run of the same seeds outside CI (`signoff sim
-signoff/gatmo.toml stability --corner tt,ss_cold,ff_hot --samples 10`).
+extracted core): mean 7.949, sigma 1.39%, 7.553 to 8.329, and no seed outside 7.52 to 8.48 (the
+second build had a sigma of 4.1% and 22 seeds outside). The DC bench on the schematic gives
+0.069·IB rms of current into vin at K = 15 (doc/mismatch.md), 38% over the budget of
+doc/design_review.rst; the ratio's own budget holds. Over the same seeds T(M=2) has a sigma of
+3.70% (14.71 to 18.02 us), 93% of it from the ramp slopes, that is the ramp currents over the
+emulated capacitance; the supply current at M = 16 spans 61.7 to 71.7 uA; and the self-test's
+inequality at code 15, applied to each seed's two periods, fails no seed at every clock phase and
+one seed at some phases. The CI run holds ten of these seeds: ratios 7.789 to 8.329, supply
+current 63.5 to 71.2 uA, and a Gm loop margin of at least 55.4 deg.
 
-cmult is drawn by layout/cmult.tcl on the kit's device generators (16,191 um2, doc/cmult_layout.png).
+cmult is drawn by layout/cmult.tcl on the kit's device generators (16,800 um2, doc/cmult_layout.png).
 KLayout and Magic DRC are clean and Netgen LVS matches (`signoff run signoff/cmult.toml`).
 
-Rows still open, with their best figures and reasons, are listed in `signoff/pending`. The attempts behind each open row
-are in doc/failures.md, and the review cases in doc/design_review.rst.
+Rows still open, with their best figures and reasons, are listed in `signoff/pending`. The attempts
+behind each open row are in doc/failures.md, and the review cases in doc/design_review.rst. The two
+open rows, supply_step and x_overshoot, carry three records each in out_of_reach in
+signoff/gatmo.toml: they are run and printed on every run, and may stand open at a release.
 
 ## Model
 
@@ -125,12 +140,13 @@ thresholds, the wake delay and the ramp's two currents.
 
 | Figure (model) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 2.97 | 3.80 | 2.62 |
-| model against transistors, worst of M = 2 and 16 (%) | 2 | 0.95 | 0.86 | 0.86 |
+| worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 3.25 | 3.81 | 2.58 |
+| model against transistors, worst of M = 2 and 16 (%) | 2 | 1.60 | 0.54 | 0.73 |
 
-The figures are from `signoff sim signoff/gatmo.toml model` and `agreement` at each corner, with
-cmult extracted. The planted fault tests/faults/out_mirror_short_unit.patch (group 8 one unit
-short) moves the model's linearity to 8.6 to 9.7%.
+The figures are from the `model` and `agreement` benches of the CI run at each corner, with cmult
+extracted. The model still reads M = 2 short of the transistors at tt, by 1.6% now, and the term
+behind it is not found yet. The planted fault tests/faults/out_mirror_short_unit.patch (group 8
+one unit short) moves the model's linearity to 7.8 to 9.2%.
 
 ## Self-test
 
@@ -151,19 +167,21 @@ first failing code. A clock that stops for 1024 tester cycles (256 us) fails the
 | k[3:0], en | output | to the macro |
 | st_done, st_pass, st_fail_code[3:0] | output | flags, read while test_en is high |
 
-The test takes the wake and two periods a code, 2.11 ms on the model at tt. The logic is about
+The test takes the wake and two periods a code, 2.12 ms on the model at tt. The logic is about
 980 cells after Yosys synthesis. `make logic` runs its two Icarus benches on RTL (`logic` bench of
 signoff/gatmo.toml). The self-checking bench runs the self-test on the real-number model with its
 tt parameters (tb/gatmo_model_params.svh, written by `make tb_params`), through a healthy run, codes
 6.5% and 3% off, two codes off, ib open, clk_out stopped, a missing tester clock, and reset and test
-mode dropped midway. A code is put off by scaling ib while that code is applied. The reset test
-fails on any unknown output.
+mode dropped midway. A code is put off by scaling ib while that code is applied. "Off" is taken
+against the line that the self-test judges, M/2 times the period at M = 2: the model's own codes lie
+0.9 to 2.4% above it at tt, so the bench first measures each code's period outside test mode. The
+reset test fails on any unknown output.
 
 The `cosim` bench runs the same logic in Icarus inside ngspice (d_cosim) on the transistor macro,
 through codes 1 and 2, at every corner. It checks that each code change follows the edge that ends
 a measurement and that the verdict at code 2 agrees with the periods that ngspice measures. It
-passes at tt, ss_cold and ff_hot, with T(M=3)/T(M=2) of 1.504, 1.499 and 1.499 (`signoff sim
-signoff/gatmo.toml cosim --corner tt,ss_cold,ff_hot`, cmult extracted).
+passes at tt, ss_cold and ff_hot, with T(M=3)/T(M=2) of 1.535, 1.538 and 1.529 (the `cosim` bench
+of the CI run, cmult extracted).
 
 flow/run.sh takes gatmo_selftest through the stock OpenROAD flow on sky130hd (`make flow`, or
 the `flow` bench). Timed at the slow and fast Liberty corners with a 5% derate, the routed block
@@ -186,16 +204,20 @@ On a fresh machine, two commands do all of it:
 stability bench's loop openings, the report generators) and then `signoff run signoff/cmult.toml`
 and `signoff run signoff/gatmo.toml`, whole. `make layout` draws cmult into build/gds.
 `make BENCH` runs one bench at tt (osc, zin, reversal, comparator, stability, startup, pd, tempco,
-codes, ramp, cosim). Outside CI, `make mismatch` runs the osc bench over 200 fixed seeds and writes
+codes, ramp, cosim, poweron). Outside CI, `make offset` runs the offset bench (cmult with its bias,
+vin held at mid-window, the DC current into vin and each output unit's current at K = 1 and 15) over
+200 fixed seeds on the schematic in about 3 minutes on eight cores; it is the sizing loop for the
+ratio over mismatch. `make mismatch` runs it and the osc bench over 200 fixed seeds and writes
 doc/mismatch.md, and `make crossings` runs each block's shortest bench at the crossings of
 benches/crossings.toml and writes doc/crossings.md. `make tb_params` rewrites the model's tt
 parameters for the self-test's testbench from the model bench. `make plots` draws the datasheet plots in doc/
 (period against code, the M = 2 triangle, the impedance phase) from fresh runs at tt on the extracted
-core in about 9 minutes on three cores, and prints the figures plotted. `make clean` removes `build/`.
+core in about 9 minutes on three cores, and prints the figures plotted; it needs matplotlib
+(`pip install matplotlib`). `make clean` removes `build/`.
 
-Run times on one ngspice thread, extracted core at tt: cosim about 4 min, osc about 3 min, codes
-and tempco about 2 min each, stability 20 s, the others under 30 s. The 200-seed mismatch run takes about 110
-minutes on six cores. The CI run (`.ci/run` on a clean clone of commit 52d4ef5) took 23 min 4 s on eight cores.
+Run times on one ngspice thread, extracted core at tt: cosim about 4 min, osc about 3 min, poweron
+about 2.5 min, codes and tempco about 2 min each, stability about 1.5 min, the others under 30 s.
+The 200-seed mismatch run takes about 86 minutes on eight cores (3 for the offset bench, 83 for osc). The CI run (`.ci/run` on a clean clone of commit 902d2e8, which has the circuits of this build) took 27 min 20 s on eight cores and about 190 core-minutes.
 
 ## Layout of the repository
 
@@ -205,8 +227,8 @@ minutes on six cores. The CI run (`.ci/run` on a clean clone of commit 52d4ef5) 
 | rtl/ | the self-test logic and the real-number model in SystemVerilog |
 | flow/ | the OpenROAD set-up and script for the self-test logic |
 | tb/ | the self-test's Icarus benches, its d_cosim wrapper, and the model's tt parameters (written by `make tb_params`) |
-| benches/ | ngspice decks, the command benches (stability, model, agreement, cosim, logic, flow), the mismatch and crossings report writers |
+| benches/ | ngspice decks, the command benches (stability, model, agreement, cosim, logic, flow), the offset, mismatch and crossings report writers |
 | layout/ | cmult.tcl (Magic) and png.py, which draws doc/cmult_layout.png |
 | signoff/ | gatmo.toml, cmult.toml, the locked limits and the pending list |
-| tests/ | the project's own tests, planted faults in tests/faults/ |
+| tests/ | the project's own tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet.md, design_review.rst, failures.md, mismatch.md, crossings.md, plots.py and the PNG plots it writes, the layout plot |

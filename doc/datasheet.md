@@ -41,43 +41,47 @@ ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C,
 ## Power-down and wake-up
 
 With en low the ib path is open, both plates of Cplaced are held, the bias, ladder, OTAs and
-comparators are off and clk_out is low. The power-down current is 0.92 nA at tt and 1.76 nA at
-ff_hot on the extracted core (`pd` bench).
+comparators are off and clk_out is low. The power-down current is 1.88 nA at ff_hot on the
+extracted core (`pd` bench of the CI run).
 
-When en rises the bias starts within 0.54 us (0.59 us at ss_cold, `startup` bench, schematic). The wake
-timer then holds the plates together at the lower threshold while the multiplier's loops settle,
-and releases them 9.1 us after en (the `model` bench's wake run at tt, schematic). clk_out rises at the release and the
-first up-ramp starts from the lower threshold, so the first period is within 1.8% of the settled
-one at M = 2 and M = 16 at every corner (`osc` bench).
+When en rises the bias starts within 1.13 us (1.23 us at ss_cold, `startup` bench, schematic). The
+wake timer then holds the plates together at the lower threshold while the multiplier's loops
+settle, and releases them about 10 us after en. Its capacitor stands between vdd and its ramp node
+and is empty in power-down and at power-on alike, so a supply that ramps up with en already high
+also gets the full wake. clk_out rises at the release and the first up-ramp starts from the lower
+threshold, so the first period is within 2.0% of the settled one at M = 2 and M = 16 at every
+corner, after en (`osc` bench) and on a supply ramped from 0 V in 10 us with en high (`poweron`
+bench), both on the extracted core.
 
 ## Period against code
 
 | K | M | ideal (us) | transistors, tt (us) | model, tt (us) |
 |---|---|---|---|---|
-| 1 | 2 | 16 | 16.68 | 16.52 |
-| 2 | 3 | 24 | 25.05 | 24.80 |
-| 3 | 4 | 32 | 33.33 | 32.96 |
-| 4 | 5 | 40 | 41.66 | 41.22 |
-| 5 | 6 | 48 | 49.79 | 49.36 |
-| 6 | 7 | 56 | 58.05 | 57.59 |
-| 7 | 8 | 64 | 66.16 | 65.71 |
-| 8 | 9 | 72 | 74.39 | 73.78 |
-| 9 | 10 | 80 | 82.44 | 81.88 |
-| 10 | 11 | 88 | 90.70 | 90.12 |
-| 11 | 12 | 96 | 98.75 | 98.22 |
-| 12 | 13 | 104 | 106.95 | 106.49 |
-| 13 | 14 | 112 | 114.99 | 114.56 |
-| 14 | 15 | 120 | 123.23 | 122.82 |
-| 15 | 16 | 128 | 131.26 | 130.90 |
+| 1 | 2 | 16 | 16.308 | 16.188 |
+| 2 | 3 | 24 | 25.012 | 24.844 |
+| 3 | 4 | 32 | 32.568 | 32.674 |
+| 4 | 5 | 40 | 41.691 | 41.426 |
+| 5 | 6 | 48 | 49.092 | 49.221 |
+| 6 | 7 | 56 | 57.484 | 57.839 |
+| 7 | 8 | 64 | 64.845 | 65.603 |
+| 8 | 9 | 72 | 74.933 | 74.451 |
+| 9 | 10 | 80 | 82.135 | 82.189 |
+| 10 | 11 | 88 | 90.486 | 90.821 |
+| 11 | 12 | 96 | 97.750 | 98.566 |
+| 12 | 13 | 104 | 106.558 | 107.321 |
+| 13 | 14 | 112 | 113.793 | 115.036 |
+| 14 | 15 | 120 | 122.073 | 123.676 |
+| 15 | 16 | 128 | 129.294 | 131.380 |
 
 Transistor and model periods are from `make plots` (doc/plots.py, tt, cmult extracted), one
 transistor run a code from power-down, each period taken between the third and fourth rising
 edges. The model's periods are from the `model` bench in the same run. The transistors run
-2.6 to 4.4% above the ideal line, mostly from the comparator overshoot and the capacitance on
-vin, and their ratio to M = 2 stays within 1.7% of M/2.
+1.0 to 4.2% above the ideal line, mostly from the gain that Out1's trim and the NMOS stack leave at
+each code and from the comparator overshoot and the capacitance on vin; the codes that use one
+group alone (K = 2, 4 and 8) sit highest. The model follows the transistors within 1.6%.
 
 K = 0 is outside the specified codes. It disables Out2, so the capacitor runs alone at M = 1 with
-a period of 8.43 us and the full 0.4 V window at tt (`codes` bench, extracted). The self-test
+a period of 8.39 us and the full 0.4 V window at tt (`codes` bench in CI, extracted). The self-test
 never drives K = 0.
 
 ![Period against code](period_code.png)
@@ -86,48 +90,57 @@ never drives K = 0.
 
 ## Electrical characteristics
 
-Each cell gives schematic / extracted, where extracted runs cmult from its C-only extraction and
-every other block from its schematic. Schematic figures are from `signoff sim signoff/gatmo.toml
-BENCH --corner tt,ss_cold,ff_hot --schematic --samples 0`, extracted figures from the same command
-without `--schematic`. Blocks without a layout give one figure. Bold figures miss their limit.
+Figures are from `signoff run signoff/gatmo.toml` (the CI run), with cmult simulated from its
+C-only extraction and every other block from its schematic. Bold figures miss their limit.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| period at M = 2 (us) | 14.4 to 17.6 at tt, 12.8 to 19.2 | 16.51 / 16.66 | 18.97 / 19.14 | 14.41 / 14.54 | osc |
-| period ratio T16/T2, nominal devices | 7.52 to 8.48 | 7.894 / 7.879 | 7.873 / 7.849 | 7.880 / 7.876 | osc |
-| first period error, M = 2 (%) | 5 | 0.99 / 1.05 | 0.06 / 0.09 | 1.24 / 1.50 | osc |
-| first period error, M = 16 (%) | 5 | 1.37 / 1.41 | 0.34 / 0.37 | 1.77 / 1.79 | osc |
-| triangle at M = 2 (mV) | 368 to 432 | 404.6 / 404.7 | 405.1 / 405.4 | 405.4 / 404.8 | osc |
-| supply current at M = 16 (uA) | 80 at tt | 75.96 / 75.35 | 82.15 / 80.77 | 71.29 / 71.16 | osc |
-| vin jump for a 50 mV vdd step (mV) | 4 | 0.87 / 2.07 | 3.91 / **6.32** | 0.79 / 0.28 | osc |
-| x overshoot after a reversal (%) | 25 | **163.9 / 188.3** | **195.6 / 227.1** | **144.9 / 164.9** | osc |
-| impedance phase error, M = 2 (deg) | 10 | 3.66 / 3.63 | 2.80 / 2.85 | 5.55 / 5.49 | zin |
-| impedance phase error, M = 16 (deg) | 10 | 3.82 / 3.89 | 3.63 / 3.69 | 3.93 / 3.97 | zin |
-| reversal step, M = 2 and 16 (mV) | 20 | 15.41 / 15.58 | 13.06 / 13.20 | 17.62 / 17.79 | reversal |
+| period at M = 2 (us) | 14.4 to 17.6 at tt, 12.8 to 19.2 | 16.28 | 18.57 | 14.24 | osc |
+| period ratio T16/T2, nominal devices | 7.52 to 8.48 | 7.942 | 8.056 | 7.980 | osc |
+| period ratio T16/T2, ten seeds | 7.52 to 8.48 | 7.789 to 8.329 | | | osc |
+| first period error, M = 2 (%) | 5 | 1.26 | 0.35 | 1.55 | osc |
+| first period error, M = 16 (%) | 5 | 1.76 | 0.90 | 1.98 | osc |
+| first period error on a supply ramp, M = 2 (%) | 5 | 1.05 | 0.23 | 1.61 | poweron |
+| first period error on a supply ramp, M = 16 (%) | 5 | 1.76 | 0.92 | 2.03 | poweron |
+| triangle at M = 2 (mV) | 368 to 432 | 404.5 | 404.6 | 405.2 | osc |
+| supply current at M = 16 (uA) | 80 at tt | 66.05 | 63.76 | 67.24 | osc |
+| supply current at M = 16, ten seeds (uA) | 80 | 63.5 to 71.2 | | | osc |
+| vin jump for a 50 mV vdd step (mV) | 4 | 2.34 | **6.54** | 0.69 | osc |
+| x overshoot after a reversal (%) | 25 | **174.3** | **213.3** | **151.7** | osc |
+| impedance phase error, M = 2 (deg) | 10 | 3.27 | 2.79 | 3.55 | zin |
+| impedance phase error, M = 16 (deg) | 10 | 4.08 | 3.86 | 4.13 | zin |
+| reversal step, M = 2 and 16 (mV) | 20 | 16.94 | 14.17 | 19.33 | reversal |
 | comparator_lo delay at 20 mV (us) | 0.15 | 0.023 | 0.023 | 0.023 | comparator |
 | comparator_hi delay at 20 mV (us) | 0.15 | 0.044 | 0.058 | 0.042 | comparator |
-| Gm loop phase margin (deg) | 45 | 69.0 / 62.7 | 66.6 / 59.1 | 69.3 / 62.5 | stability |
-| NMOS line-follower margin (deg) | 45 | **40.9** / 54.1 | **41.6** / 53.8 | **41.1** / 54.5 | stability |
-| PMOS line-follower margin (deg) | 45 | 62.9 / 66.2 | 66.6 / 69.5 | 54.8 / 59.9 | stability |
-| NMOS cascode margin (deg) | 45 | 67.4 / 79.5 | 49.1 / 64.9 | 67.0 / 79.0 | stability |
-| PMOS cascode margin (deg) | 45 | 67.7 / 79.9 | 69.4 / 80.7 | 70.2 / 80.6 | stability |
-| bias start-up (us) | 2 | 0.54 | 0.59 | 0.54 | startup |
-| power-down current (nA) | 200 at ff_hot | 0.74 / 0.92 | 0.81 / 1.07 | 1.63 / 1.76 | pd |
-| period change -40 to 85 C at M = 8 (%) | 1, stretch | **1.52 / 1.53** | **1.80 / 1.79** | **1.40 / 1.40** | tempco |
-| periods at K = 2, 3, 4, 7, 8 against the line (%) | 5 at tt | 0.63 / 0.80 | | | codes |
+| Gm loop phase margin (deg) | 45 | 59.5 | 57.7 | 58.8 | stability |
+| Gm loop phase margin, ten seeds (deg) | 45 | 55.4 to 62.4 | | | stability |
+| NMOS line-follower margin (deg) | 45 | 52.4 | 49.6 | 54.6 | stability |
+| PMOS line-follower margin (deg) | 45 | 52.3 | 51.9 | 49.9 | stability |
+| NMOS cascode margin (deg) | 45 | 78.8 | 68.6 | 78.3 | stability |
+| PMOS cascode margin (deg) | 45 | 74.7 | 74.7 | 76.3 | stability |
+| bias start-up (us) | 2 | 1.13 | 1.23 | 1.05 | startup |
+| power-down current (nA) | 200 at ff_hot | | | 1.88 | pd |
+| period change -40 to 85 C at M = 8 (%) | 1, stretch | 0.88 | **1.16** | 0.77 | tempco |
+| periods at K = 2, 3, 4, 7, 8 against the line (%) | 5 at tt | 2.28 | | | codes |
 | MOS capacitor, least share over its range (%) | 70 | 90.5 | 97.0 | 77.3 | moscaps |
 
-The NMOS follower loop meets its row only with the drawn fx line, whose 98 fF of wiring adds to
-the master node's capacitor. The period ratio over mismatch is in doc/mismatch.md (200 fixed
-seeds at tt, extracted): mean 8.001, sigma 4.1%, and 22 seeds outside 7.52 to 8.48.
+The nominal ratios and the supply current at ss_cold and ff_hot are from `signoff sim
+signoff/gatmo.toml osc --corner tt,ss_cold,ff_hot --samples 0` on the same netlists. Blocks without
+a layout (comparators, bias start-up, MOS capacitors) are simulated from their schematics.
+
+Over 200 fixed mismatch seeds at tt on the extracted core (`make mismatch`, doc/mismatch.md) the
+ratio T16/T2 has a mean of 7.949 and a sigma of 1.39%, from 7.553 to 8.329, all inside 7.52 to
+8.48. T(M=2) itself spreads with a sigma of 3.70%, from 14.71 to 18.02 us, mostly through the ramp
+currents; the macro is specified untrimmed. The supply current at M = 16 stays between 61.7 and
+71.7 uA in every seed.
 
 The real-number model (rtl/gatmo_model.sv) takes its parameters from block runs at the same
 corner, with cmult extracted, on every run of the `model` and `agreement` benches:
 
 | Model figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 2.97 | 3.80 | 2.62 | model |
-| model against transistors, worst of M = 2 and 16 (%) | 2 | 0.95 | 0.86 | 0.86 | agreement |
+| worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 3.25 | 3.81 | 2.58 | model |
+| model against transistors, worst of M = 2 and 16 (%) | 2 | 1.60 | 0.54 | 0.73 | agreement |
 
 ![Multiplier impedance phase](zin_phase.png)
 
@@ -153,7 +166,7 @@ stops for 256 us fails the code in use.
 | st_fail_code[3:0] | output | first failing code, 0 when every code passed |
 
 To use it, the tester holds rst_n high, runs tclk, raises test_en and waits for st_done. The test
-takes 2.11 ms at tt on the model: the wake, a period to find the first edge and two periods a
+takes 2.12 ms at tt on the model: the wake, a period to find the first edge and two periods a
 code. Without a tester clock the flags stay at their reset values. The logic is about 980 cells,
 and the routed block from the stock OpenROAD flow on sky130hd (10,904 um2) has no routing
 violation, 114.16 ns of setup slack and 0.132 ns of hold slack at the slow and fast corners with
@@ -166,33 +179,39 @@ a 5% derate (`flow` bench).
 | d_cosim on transistors, codes 1 and 2, every corner | 0 | 0 at tt, ss_cold and ff_hot | cosim |
 
 On transistors at codes 1 and 2 (`cosim` bench, cmult extracted) the periods measured by ngspice
-give T(M=3)/T(M=2) of 1.504 at tt, 1.499 at ss_cold and 1.499 at ff_hot, and the self-test passes
+give T(M=3)/T(M=2) of 1.535 at tt, 1.538 at ss_cold and 1.529 at ff_hot, and the self-test passes
 both codes at each corner.
 
 The limit is exact on the side that the guard band protects, so no code more than 6% off can
 pass. On the other side the counts are quantised to half a tester-clock cycle and the guard band
-takes one count of N(1) (133 at tt), so a healthy code is only certain to pass within about 3.4%
-at M = 3 and 4.2% at M = 16. A code between that and 6% off may pass or fail.
+takes one count of N(1) (130 at tt), so a healthy code is only certain to pass within about 3.4%
+at M = 3 and 4.2% at M = 16. A code between that and 6% off may pass or fail. The model's codes lie
+0.9 to 2.4% above M/2 times the period at M = 2 at tt (K = 2, 4, 6 and 8 highest), which uses part
+of that band; doc/mismatch.md counts the seeds whose periods at M = 2 and 16 the test fails.
 
 ## Layout
 
-cmult is drawn by layout/cmult.tcl on the kit's device generators in 16,191 um2, with the Gm pair
-in common centroid, one common-centroid unit array a side for the masters, Out1 and Out2, both
-cascode OTAs, Cplaced, the MOS capacitors and the plate switches. KLayout and Magic DRC are clean
-and Netgen LVS matches (`signoff run signoff/cmult.toml`). The other blocks are simulated from
-their schematics.
+cmult is drawn by layout/cmult.tcl on the kit's device generators in 16,800 um2. The Gm pair is in
+common centroid (ABBA). Out1 and Out2 of each side share one array mirrored about its centre, with
+a dummy at each end of every row: the two NMOS Out1 strings lie one in each NMOS row, turned about
+the centre, and the PMOS Out1 unit and group-1 unit are diagonal partners. The fold sinks of the two
+sides alternate in two rows, and the tail is a regular array of 25 units. Both cascode OTAs,
+Cplaced, the MOS capacitors and the plate switches are in the same cell. KLayout and Magic DRC are
+clean and Netgen LVS matches (`signoff run signoff/cmult.toml`). The other blocks are simulated
+from their schematics.
 
 ![cmult layout](cmult_layout.png)
 
 ## Open rows
 
-Three rows remain open after three recorded attempts each (doc/failures.md):
+Two own rows remain open after their recorded attempts (doc/failures.md). Both are marked out of
+reach in signoff/gatmo.toml with three records each: they are measured and printed on every run,
+and may stand open at a release.
 
 | Row | Best figure | Cause |
 |---|---|---|
-| period ratio over mismatch | 22 of 200 seeds outside 7.52 to 8.48, ten CI seeds 7.73 to 9.06 | the two halves of Out2 leave 0.15·IB rms of DC current in vin at M = 16 |
-| vin jump for a vdd step | 6.32 mV at ss_cold, extracted | the NMOS and PMOS halves answer a supply step unequally |
-| x overshoot after a reversal | 227% at ss_cold, extracted | the lag-lead at the pair input lets x move 2·IB/(0.3·G) before it settles |
+| vin jump for a vdd step | 6.54 mV at ss_cold, extracted (2.34 at tt, 0.69 at ff_hot) | the NMOS and PMOS halves answer a supply step at different speeds and cancel in part; out of reach after six attempts |
+| x overshoot after a reversal | 152% at ff_hot, extracted (213% at ss_cold) | the lag-lead at the pair input lets x move 1/alpha times its settled step before it settles; out of reach on this compensation |
 
-The period change over temperature is a stretch row and misses 1% at every corner (1.40 to
-1.80%).
+The period change over temperature is a stretch row: it meets 1% at tt and ff_hot (0.88 and
+0.77%) and misses it at ss_cold (1.16%).

@@ -80,19 +80,20 @@ Attempt 3 removes the nominal delta, and with it the first-order part and the up
 | 2 | as 1, bias units at four times the area | 0.085·IB (0.059) | N 1.04 (0.17), P 1.45 (0.22) uA | the bias chain carried a third of the masters' sigma; bias start-up then took 2.3 to 2.6 us against 2 us |
 | 3 | NMOS stack only, PMOS Out1 single, three bypass units (1.5 uA) | 0.049·IB | N 0.60 (0.16), P 0.89 (0.20) uA | Gm loop margin 52.4 deg at ss_cold (schematic), 66.6 before |
 | 4 | as 3, PMOS output units 47 um2, masters at 2.0 uA | 0.047·IB | N 0.74 (0.15), P 1.25 (0.21) uA | Gm loop 53.1 deg at ss_cold (schematic) |
-| 5 | as 4, masters at 2.5 uA, bias units at twice the area (as built) | 0.053·IB | N 0.93 (0.19), P 1.57 (0.27) uA | Gm loop 57.0 deg at ss_cold (schematic) |
+| 5 | as 4, masters at 2.5 uA, bias units at twice the area | 0.053·IB | N 0.93 (0.19), P 1.57 (0.27) uA | Gm loop 57.0 deg at ss_cold (schematic); on the drawn core one of ten seeds at tt had 41.5 deg |
+| 6 | as 5, masters at 3 uA, Cx 5.6 pF, groups 2 and 4 narrower (as built) | 0.069·IB (0.064 about its mean) | N 1.14 (0.19), P 1.88 (0.26) uA | Gm loop 59.5 deg at tt and 55.4 deg in the worst of ten seeds on the drawn core |
 
-The Gm loop is weakest at K = 15, where each master share and each output unit carries the least current, and its margin there falls with the masters' current: 65.8, 62.4 and 52.4 deg at ss_cold for 3.5, 2.5 and 1.5 uA (schematic). Follower current (20 against 14 uA), a smaller capacitor on fx and no drain junctions on the Out2 units each moved it by less than 1 deg, and 0.43 pF more Cx gave 2.6 deg but raised the reversal step at ff_hot to 19.2 mV. The larger PMOS units cost about 4 deg at K = 15 against the 24 um2 ones at the same current. Attempt 5 balances the two: the current into vin is 5% over the budget of 0.05·IB rms, and the Gm loop keeps its margin on the drawn core.
+The Gm loop is weakest at K = 15, where each master share and each output unit carries the least current, and its margin there falls with the masters' current: 65.8, 62.4 and 52.4 deg at ss_cold for 3.5, 2.5 and 1.5 uA (schematic). Follower current (20 against 14 uA), a smaller capacitor on fx and no drain junctions on the Out2 units each moved it by less than 1 deg, and 0.43 pF more Cx gave 2.6 deg but raised the reversal step at ff_hot to 19.2 mV. The larger PMOS units cost about 4 deg at K = 15 against the 24 um2 ones at the same current. Over seeds the margin falls further where a seed leaves the masters with little current, so the masters' current is bounded from below by the Gm loop row over ten seeds, and the DC current into vin from above by the budget. Attempt 6 keeps the Gm loop row with 10 deg to spare in the worst seed, and leaves the current into vin 38% over the budget of 0.05·IB rms (28% about its mean of +0.025·IB). The DC bench's own figures predict a ratio sigma of 1.2% over 200 seeds for attempt 6, with the extremes at 7.67 and 8.20, so the ratio row keeps its margin (doc/mismatch.md has the osc run).
 
-**Out1's NMOS stack moves the gain with the code (rows period_ratio, period_m2).** With Out1 N as two strings of two, Out2/Out1 was 8.4% over 1 at K = 1 and 4.7% at K = 15, against 5.8% and 4.85% with the single unit, because the stack gains less on a unit at the higher current density of M = 2. The ratio fell to 7.66 at tt and T(M=2) rose to 19.38 us at ss_cold on the schematic, over the 19.2 us of row period_m2. Shrinking the comparator delay on the ramp (62 to 94 ns at 50 mV/us) or vin's 0.15 pF would each have given back under 1%. Fix: the group-1 unit, which M = 2 alone sees against Out1, is 8% narrower than the others (7.36 and 5.15 um against 8 and 5.6 um); the odd codes move by at most 3%/K. The schematic then gives 7.961 at tt and 8.092 at ss_cold, and T(M=2) 16.26 and 18.56 us. The stack also tracks the units differently over temperature: at K = 15 the nominal current into vin is 0.000·IB at tt, -0.110·IB at ss_cold and +0.082·IB at ff_hot (schematic), which lengthens T(M=16) by 1.2% and 0.7% there.
+**Out1's NMOS stack moves the gain with the code (rows period_ratio, period_m2).** With Out1 N as two strings of two, Out2/Out1 was 8.4% over 1 at K = 1 and 4.7% at K = 15, against 5.8% and 4.85% with the single unit, because the stack gains less on a unit at the higher current density of M = 2. The ratio fell to 7.66 at tt and T(M=2) rose to 19.38 us at ss_cold on the schematic, over the 19.2 us of row period_m2. Shrinking the comparator delay on the ramp (62 to 94 ns at 50 mV/us) or vin's 0.15 pF would each have given back under 1%. Fix: the group-1 unit, which M = 2 alone sees against Out1, was made 8% narrower than the others (7.36 and 5.15 um against 8 and 5.6 um); the odd codes move by at most 3%/K. The schematic then gave 7.961 at tt and 8.092 at ss_cold, and T(M=2) 16.26 and 18.56 us. As built (sizing 6 above), group 1 is 7.21 and 5.05 um, and groups 2 and 4, which set codes 3 and 5 against the line, are 7.68 and 5.38 um and 7.84 and 5.49 um; CI on the drawn core gives T(M=2) 18.57 us at ss_cold and nominal ratios of 7.94 to 8.06. The stack also tracks the units differently over temperature: at K = 15 the nominal current into vin is 0.000·IB at tt, -0.110·IB at ss_cold and +0.082·IB at ff_hot (schematic), which lengthens T(M=16) by 1.2% and 0.7% there.
 
 **Follower loop between the switched capacitors (row stability_follower_n).** The follower loops were read at K = 1 and 15 only. At K = 5 to 7 four masters share the current while fx's capacitor, switched with group 8, is still out: at ss_cold on the schematic the NMOS follower loop had 41.6 deg at K = 7 and 43.1 deg at K = 15 with the lower master current. Fix: 0.15 pF on fx with group 8 and 0.1 pF with group 4, and the bench sweeps the followers at K = 1, 3, 5, 7 and 15. Extracted: at least 62.5 deg.
 
 **Bias start-up with larger units (row bias_startup).** With every bias unit at four times the area the ngate and pgate lines each carry nine 32 um2 gates, charged from 0 V by 0.5 and 1 uA, and the bias currents settled 2.34 to 2.63 us after en against the 2 us of row bias_startup (0.54 to 0.59 us before). Fix: bias units at twice the area (w = 2.8, l = 5.6), 1.05 to 1.23 us.
 
-**Supply step, third round (own row supply_step).** On the new units the schematic moved vin by 4.74 mV at ss_cold (1.03 at tt, 1.17 at ff_hot). Read node by node against the ramp line, for a 50 mV step in 0.1 us at M = 16: fr and gp follow vdd first, half-way in about 50 ns, and both overshoot by 4 to 14 mV at 0.1 us; the PMOS drain line dp2 and its cascode gate vcp lag (half-way at 72 and 78 ns); on the NMOS half, dn2 and vcn kick up by 9 and 13 mV at 0.1 us and settle in 0.3 us; x dips 2.5 mV and vin 4.4 mV at 0.2 us, then vin settles 1.2 mV low. Moving one block at a time onto a quiet supply made the figure larger each time (7.6 mV with cascode_ota_n quiet, 5.9 mV with cascode_ota_p quiet, 7.1 mV with gm_core quiet, 10.1 mV with out_mirror quiet), so the halves' answers cancel in part and no single path carries the step. Attempts at ss_cold on the schematic: fr's capacitor back to w = 12 (4.31 mV), 0.25 pF of accumulation capacitor from gp to vdd (4.76 mV), fr's capacitor at w = 4 (5.17 mV). The row stays open with the three earlier and these three records.
+**Supply step, third round (own row supply_step).** On the new units the schematic moved vin by 4.74 mV at ss_cold (1.03 at tt, 1.17 at ff_hot). Read node by node against the ramp line, for a 50 mV step in 0.1 us at M = 16: fr and gp follow vdd first, half-way in about 50 ns, and both overshoot by 4 to 14 mV at 0.1 us; the PMOS drain line dp2 and its cascode gate vcp lag (half-way at 72 and 78 ns); on the NMOS half, dn2 and vcn kick up by 9 and 13 mV at 0.1 us and settle in 0.3 us; x dips 2.5 mV and vin 4.4 mV at 0.2 us, then vin settles 1.2 mV low. Moving one block at a time onto a quiet supply made the figure larger each time (7.6 mV with cascode_ota_n quiet, 5.9 mV with cascode_ota_p quiet, 7.1 mV with gm_core quiet, 10.1 mV with out_mirror quiet), so the halves' answers cancel in part and no single path carries the step. Attempts at ss_cold on the schematic: fr's capacitor back to w = 12 (4.31 mV), 0.25 pF of accumulation capacitor from gp to vdd (4.76 mV), fr's capacitor at w = 4 (5.17 mV). The drawn core gives 2.34, 6.54 and 0.69 mV at tt, ss_cold and ff_hot. The row stays open with the three earlier and these three records, and is marked out of reach in signoff/gatmo.toml with the last three.
 
-**x overshoot, analysis and records (own row x_overshoot).** The lag-lead at the pair's input passes alpha = 0.3 of x's step at once and the rest through the 150 kHz lag pole, so after a reversal the loop first moves x by 2·IB/(alpha·G), 1/alpha times its settled move of 2·IB/G, and then settles without ringing. The overshoot, (1/alpha - 1) of the settled move, is under the row's 25% only for alpha above 0.8, where the lag-lead no longer lowers the crossover and the reversal step at M = 16 returns to the plain-Cx figures (attempt 3 of the compensation table above: 19.6 mV with 7.5 deg of Gm loop margin). The three records are attempts 2 to 4 of that table, with 14% (plain Cx, unstable at K = 15), and 172 to 225% (as built). A lag-lead with its zero at 350 kHz (1.5 pF) gained 4.6 deg of Gm loop margin but lengthened the settling, and the reversal step at M = 2 rose to 18.9 mV at ff_hot. On this build x's overshoot is 152 to 211% (schematic). The row stays open, printed with its best figure, as out of reach on this compensation.
+**x overshoot, analysis and records (own row x_overshoot).** The lag-lead at the pair's input passes alpha = 0.3 of x's step at once and the rest through the 150 kHz lag pole, so after a reversal the loop first moves x by 2·IB/(alpha·G), 1/alpha times its settled move of 2·IB/G, and then settles without ringing. The overshoot, (1/alpha - 1) of the settled move, is under the row's 25% only for alpha above 0.8, where the lag-lead no longer lowers the crossover and the reversal step at M = 16 returns to the plain-Cx figures (attempt 3 of the compensation table above: 19.6 mV with 7.5 deg of Gm loop margin). The three records, which the row's out_of_reach list in signoff/gatmo.toml repeats, are attempts 3 and 4 of that table, with 14% (plain Cx, unstable at K = 15) and 172 to 225% (as built), and a lag-lead with its zero at 350 kHz (1.5 pF), which gained 4.6 deg of Gm loop margin but lengthened the settling and raised the reversal step at M = 2 to 18.9 mV at ff_hot (its overshoot was not recorded). On this build x's overshoot is 152 to 213% on the drawn core. The row stays open, printed with its best figure, as out of reach on this compensation.
 
 **Cascode loops at K = 1.** With only group 1 enabled, the OTA output line was light and the cascode loops crossed over at 13 to 16 MHz, near the drain-node pole, with 3 and 31 degrees of margin. The first fix was 0.4 pF MIM on each OTA output. The MIM had to go, and no MOS capacitor is inverted at vcn or vcp (each sits about a threshold from its rail), so the OTA tails now run at 0.125 uA from four bias units in series. The loops cross over at 1.7 to 4 MHz with 56 to 82 deg and the outputs carry only wiring.
 
