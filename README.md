@@ -66,7 +66,7 @@ and fx nfets switched in with groups 4 and 8.
 
 ## Results
 
-Figures are from `signoff run signoff/gatmo.toml` (the CI run), which simulates cmult from its drawn
+Figures are from `signoff run signoff/gatmo.toml` (the CI run of commit 84d29a9), which simulates cmult from its drawn
 layout with C-only extraction and every other block from its schematic. Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 Schematic figures of this build were used while sizing and are in doc/failures.md.
@@ -217,7 +217,8 @@ core in about 9 minutes on three cores, and prints the figures plotted; it needs
 
 Run times on one ngspice thread, extracted core at tt: cosim about 4 min, osc about 3 min, poweron
 about 2.5 min, codes and tempco about 2 min each, stability about 1.5 min, the others under 30 s.
-The 200-seed mismatch run takes about 86 minutes on eight cores (3 for the offset bench, 83 for osc). The CI run (`.ci/run` on a clean clone of commit 902d2e8, which has the circuits of this build) took 27 min 20 s on eight cores and about 190 core-minutes.
+The 200-seed mismatch run takes about 86 minutes on eight cores (3 for the offset bench, 83 for osc). The CI run (`.ci/run` on a clean clone of commit 84d29a9, with an empty HOME) took 22 min 11 s on
+eight cores and 151 core-minutes.
 
 ## Layout of the repository
 

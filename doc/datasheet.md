@@ -90,7 +90,7 @@ never drives K = 0.
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/gatmo.toml` (the CI run), with cmult simulated from its
+Figures are from `signoff run signoff/gatmo.toml` (the CI run of commit 84d29a9), with cmult simulated from its
 C-only extraction and every other block from its schematic. Bold figures miss their limit.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Bench |

@@ -83,7 +83,7 @@ Attempt 3 removes the nominal delta, and with it the first-order part and the up
 | 5 | as 4, masters at 2.5 uA, bias units at twice the area | 0.053·IB | N 0.93 (0.19), P 1.57 (0.27) uA | Gm loop 57.0 deg at ss_cold (schematic); on the drawn core one of ten seeds at tt had 41.5 deg |
 | 6 | as 5, masters at 3 uA, Cx 5.6 pF, groups 2 and 4 narrower (as built) | 0.069·IB (0.064 about its mean) | N 1.14 (0.19), P 1.88 (0.26) uA | Gm loop 59.5 deg at tt and 55.4 deg in the worst of ten seeds on the drawn core |
 
-The Gm loop is weakest at K = 15, where each master share and each output unit carries the least current, and its margin there falls with the masters' current: 65.8, 62.4 and 52.4 deg at ss_cold for 3.5, 2.5 and 1.5 uA (schematic). Follower current (20 against 14 uA), a smaller capacitor on fx and no drain junctions on the Out2 units each moved it by less than 1 deg, and 0.43 pF more Cx gave 2.6 deg but raised the reversal step at ff_hot to 19.2 mV. The larger PMOS units cost about 4 deg at K = 15 against the 24 um2 ones at the same current. Over seeds the margin falls further where a seed leaves the masters with little current, so the masters' current is bounded from below by the Gm loop row over ten seeds, and the DC current into vin from above by the budget. Attempt 6 keeps the Gm loop row with 10 deg to spare in the worst seed, and leaves the current into vin 38% over the budget of 0.05·IB rms (28% about its mean of +0.025·IB). The DC bench's own figures predict a ratio sigma of 1.2% over 200 seeds for attempt 6, with the extremes at 7.67 and 8.20, so the ratio row keeps its margin (doc/mismatch.md has the osc run).
+The Gm loop is weakest at K = 15, where each master share and each output unit carries the least current, and its margin there falls with the masters' current: 65.8, 62.4 and 52.4 deg at ss_cold for 3.5, 2.5 and 1.5 uA (schematic). Follower current (20 against 14 uA), a smaller capacitor on fx and no drain junctions on the Out2 units each moved it by less than 1 deg, and 0.43 pF more Cx gave 2.6 deg but raised the reversal step at ff_hot to 19.2 mV. The larger PMOS units cost about 4 deg at K = 15 against the 24 um2 ones at the same current. Over seeds the margin falls further where a seed leaves the masters with little current, so the masters' current is bounded from below by the Gm loop row over ten seeds, and the DC current into vin from above by the budget. Attempt 6 keeps the Gm loop row with 10 deg to spare in the worst seed, and leaves the current into vin 38% over the budget of 0.05·IB rms (28% about its mean of +0.025·IB). The DC bench's own figures predict a ratio sigma of 1.2% over 200 seeds for attempt 6, with the extremes at 7.67 and 8.20, so the ratio row keeps its margin. The osc run over the same 200 seeds on the drawn core (`make mismatch`, doc/mismatch.md) gave a sigma of 1.39%, 7.553 to 8.329 and no seed outside 7.52 to 8.48: row period_ratio is met, while the budget of 0.05·IB on the current into vin stays missed.
 
 **Out1's NMOS stack moves the gain with the code (rows period_ratio, period_m2).** With Out1 N as two strings of two, Out2/Out1 was 8.4% over 1 at K = 1 and 4.7% at K = 15, against 5.8% and 4.85% with the single unit, because the stack gains less on a unit at the higher current density of M = 2. The ratio fell to 7.66 at tt and T(M=2) rose to 19.38 us at ss_cold on the schematic, over the 19.2 us of row period_m2. Shrinking the comparator delay on the ramp (62 to 94 ns at 50 mV/us) or vin's 0.15 pF would each have given back under 1%. Fix: the group-1 unit, which M = 2 alone sees against Out1, was made 8% narrower than the others (7.36 and 5.15 um against 8 and 5.6 um); the odd codes move by at most 3%/K. The schematic then gave 7.961 at tt and 8.092 at ss_cold, and T(M=2) 16.26 and 18.56 us. As built (sizing 6 above), group 1 is 7.21 and 5.05 um, and groups 2 and 4, which set codes 3 and 5 against the line, are 7.68 and 5.38 um and 7.84 and 5.49 um; CI on the drawn core gives T(M=2) 18.57 us at ss_cold and nominal ratios of 7.94 to 8.06. The stack also tracks the units differently over temperature: at K = 15 the nominal current into vin is 0.000·IB at tt, -0.110·IB at ss_cold and +0.082·IB at ff_hot (schematic), which lengthens T(M=16) by 1.2% and 0.7% there.
 
