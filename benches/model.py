@@ -10,6 +10,8 @@ GROUPS = (1, 2, 4, 8)
 SLOPE_CAPACITANCE = 5e-12  # the comparator ramps run at IB/(M x 5 pF), the nominal slope of each code
 SPAN = 0.02  # each comparator ramp starts and ends this far from its tap
 SETTLE = 1.5e-6  # hold before each comparator ramp, as the comparator rests through a half period
+TRIM_RESET = 27
+TRIM_BASE = 91  # DAC base units; the code adds its units to these
 RS_BAND = (1e3, 300e3)  # Rs is the least real part of the impedance here, clear of the leak and the loop
 MODEL_SOURCES = (ROOT / "rtl/gatmo_model.sv", ROOT / "benches/model_codes.sv")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|^\s*meas\b.*\bfailed", re.I | re.M)
@@ -204,7 +206,13 @@ def include(setting, figures):
             # K = 0 is outside the specification, so it takes the delays measured at K = 1
             *table("delay_high", 1e-9, delay("hi")),
             "",
-            *table("delay_low", 1e-9, delay("lo"))]
+            *table("delay_low", 1e-9, delay("lo")),
+            "",
+            f"    localparam logic [5:0] TRIM_RESET = 6'd{TRIM_RESET};",
+            "",
+            "    function automatic real trim_factor(input logic [5:0] code);",
+            f"        trim_factor = ({TRIM_BASE}.0 + code) / {TRIM_BASE + TRIM_RESET}.0;",
+            "    endfunction"]
     path = setting["folder"] / "gatmo_model_params.svh"
     path.write_text("\n".join(text) + "\n")
     return path

@@ -8,7 +8,7 @@ module model_codes;
     logic       clk_out;
     realtime    rises [1:4];
 
-    gatmo_model dut (.en, .k, .ib, .vref, .clk_out);
+    gatmo_model dut (.en, .k, .tr(dut.TRIM_RESET), .ib, .vref, .clk_out);
 
     // Each code starts from power-down, as in the oscillator bench, and the period is taken between
     // the third and fourth rising edges.

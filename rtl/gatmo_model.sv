@@ -4,13 +4,15 @@
 module gatmo_model (
     input  logic       en,
     input  logic [3:0] k,
+    input  logic [5:0] tr,     // frequency trim code
     input  real        ib,     // A, bench current into the ib pin
     input  real        vref,   // V
     output logic       clk_out
 );
 
     // The bench writes this file for its corner: thresholds, currents, capacitances, the Out2 gain of
-    // each group and, for every code, Rs and the two comparator delays on that code's ramp.
+    // each group, for every code Rs and the two comparator delays on that code's ramp, and the trim
+    // DAC's current at every trim code over its current at the reset code.
 `include "gatmo_model_params.svh"
 
     // EQUATIONS
@@ -21,14 +23,14 @@ module gatmo_model (
         capacitance = CPLACED * (1.0 + out2_gain) + CVIN;
     endfunction
 
-    // The ramp currents follow ib. Rs is 1/G of a loop biased from ib in weak inversion, so it
-    // follows 1/ib, and the taps follow vref.
+    // The ramp currents follow ib and the trim. Rs is 1/G of a loop biased from the same trimmed
+    // current in weak inversion, so it follows their inverse, and the taps follow vref.
     real scale;
     real source, sink, resistance, ceq;
     real high_turn, low_turn;  // capacitor voltage where each ramp reverses
     real start_level, up_time, down_time;
 
-    always_comb scale = ib / IB_EXTRACTED;
+    always_comb scale = ib / IB_EXTRACTED * trim_factor(tr);
 
     task automatic half_periods(input logic [3:0] code, inout real level, output real rising, output real falling);
         source = SOURCE_CURRENT * scale;

@@ -75,3 +75,9 @@
             4'd15: delay_low = 1.295293e-07;
         endcase
     endfunction
+
+    localparam logic [5:0] TRIM_RESET = 6'd27;
+
+    function automatic real trim_factor(input logic [5:0] code);
+        trim_factor = (91.0 + code) / 118.0;
+    endfunction

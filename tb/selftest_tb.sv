@@ -42,7 +42,7 @@ module selftest_tb;
     .tclk(tclk), .rst_n(rst_n), .test_en(test_en), .osc_clk(osc_clk), .k_user(k_user), .en_user(en_user),
     .k(k), .en(en), .st_done(st_done), .st_pass(st_pass), .st_fail_code(st_fail_code));
 
-  gatmo_model macro (.en(en && en_intact), .k(k), .ib(ib), .vref(VREF), .clk_out(osc_clk));
+  gatmo_model macro (.en(en && en_intact), .k(k), .tr(macro.TRIM_RESET), .ib(ib), .vref(VREF), .clk_out(osc_clk));
 
   // A code's period is scaled by lowering or raising ib while that code is applied, because the
   // model's ramp currents follow ib. The comparator delays do not scale, which leaves the error at
