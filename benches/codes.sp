@@ -3,6 +3,7 @@ GATMO periods at K = 1, 2, 3, 4, 7 and 8 through the code pins, against the idea
 .include "../circuits/gatmo.spice"
 
 .include "supplies.spice"
+.include "trim_pins.spice"
 
 * CONTROLS
 * en at 5 us with K = 1; K steps to 2 at 50 us, 3 at 100 us, 4 at 170 us, 7 at 255 us, 8 at 390 us and 0 at 560 us.
@@ -19,7 +20,7 @@ xbk2 k2a 0 0 vddb vddb k2 sky130_fd_sc_hd__buf_2
 xbk3 k3a 0 0 vddb vddb k3 sky130_fd_sc_hd__buf_2
 
 * MACRO AND LOAD
-xdut vdd 0 en k0 k1 k2 k3 ib vref clk_out gatmo
+xdut vdd 0 en k0 k1 k2 k3 tr0 tr1 tr2 tr3 tr4 tr5 ib vref clk_out gatmo
 xload clk_out 0 0 vddb vddb clk_buf sky130_fd_sc_hd__clkbuf_4
 cload clk_buf 0 20f
 

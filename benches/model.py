@@ -33,8 +33,10 @@ def corner():
 
 # DECKS
 
-def compose(setting, name, extra=(), top=()):
-    """A run deck: the body's title, the corner's models and cells, the body and any lines the run adds."""
+def compose(setting, name, extra=(), top=(), pins=True):
+    """A run deck: the body's title, the corner's models and cells, the body and any lines the run adds.
+
+    The trim pins stand at the reset code unless pins is false, for a run whose logic drives them."""
     body = (ROOT / f"benches/{name}.sp").read_text().split("\n")
     cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     deck = [body[0],
@@ -43,6 +45,7 @@ def compose(setting, name, extra=(), top=()):
             *[f'.include "{ROOT / level}"' for level in top],
             f'.include "{cells}"',
             f'.include "{ROOT / "benches/supplies.spice"}"',
+            *([f'.include "{ROOT / "benches/trim_pins.spice"}"'] if pins else []),
             *body[1:], *extra, ".end"]
     path = setting["folder"] / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")

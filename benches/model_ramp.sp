@@ -12,7 +12,8 @@ xbdn dna 0 0 vddb vddb dn sky130_fd_sc_hd__buf_2
 vlevel level 0 pwl(0 0.3 6u 0.3 6.1u 0.5 8u 0.5 8.1u 0.7 10u 0.7 10.1u 0.3 12u 0.3 12.1u 0.5 14u 0.5 14.1u 0.7)
 
 * RAMP
-xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk i_wake bias
+xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_trim ngate ncas pcas i_wake bias
+xtrim vdd 0 on onb tr0 tr1 tr2 tr3 tr4 tr5 i_trim ngate ncas pcas i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk trimdac
 xramp vdd 0 vin up dn on onb i_ramp_src i_ramp_snk ramp
 vprobe vin level 0
 

@@ -5,7 +5,8 @@ ven ena 0 pwl(0 0 1u 0 1.002u {vdd})
 xben ena 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 
 * WINDOW
-xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk i_wake bias
+xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_trim ngate ncas pcas i_wake bias
+xtrim vdd 0 on onb tr0 tr1 tr2 tr3 tr4 tr5 i_trim ngate ncas pcas i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk trimdac
 xladder vdd 0 vref on onb vth_lo vth_hi vdn ladder
 xwake vdd 0 on onb i_wake ready readyb wake
 xcmphi vdd 0 vin vth_hi on onb i_cmp_hi hi comparator_hi

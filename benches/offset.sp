@@ -2,6 +2,7 @@ GATMO multiplier offset: DC current into the held top plate, and each half's sta
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 .include "supplies.spice"
+.include "trim_pins.spice"
 
 * CONTROLS
 .param khigh=0
@@ -17,7 +18,8 @@ xbk2 k2a 0 0 vddb vddb k2 sky130_fd_sc_hd__buf_2
 xbk3 k3a 0 0 vddb vddb k3 sky130_fd_sc_hd__buf_2
 
 * MULTIPLIER WITH ITS BIAS
-xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk i_wake bias
+xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_trim ngate ncas pcas i_wake bias
+xtrim vdd 0 on onb tr0 tr1 tr2 tr3 tr4 tr5 i_trim ngate ncas pcas i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk trimdac
 xladder vdd 0 vref on onb vth_lo vth_hi vdn ladder
 xwake vdd 0 on onb i_wake ready readyb wake
 xdut vdd 0 vin vth_lo vdn vref k0 k1 k2 k3 on onb ready readyb i_cmult_src i_cmult_snk cmult

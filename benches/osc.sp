@@ -3,6 +3,7 @@ GATMO oscillator from power-down at M = 2, then again at M = 16, and a supply st
 .include "../circuits/gatmo.spice"
 
 .include "supplies.spice"
+.include "trim_pins.spice"
 
 * CONTROLS
 * First run: en low at 0, high at 5 us; low at 90 us while K goes from 1 to 15; high again at 100 us.
@@ -21,7 +22,7 @@ xbk3 k3a 0 0 vddb vddb k3 sky130_fd_sc_hd__buf_2
 
 * MACRO AND LOAD
 vstep vdd vddm pwl(0 0 45u 0 45.1u {-step})
-xdut vddm 0 en k0 k1 k2 k3 ib vref clk_out gatmo
+xdut vddm 0 en k0 k1 k2 k3 tr0 tr1 tr2 tr3 tr4 tr5 ib vref clk_out gatmo
 xload clk_out 0 0 vddb vddb clk_buf sky130_fd_sc_hd__clkbuf_4
 cload clk_buf 0 20f
 

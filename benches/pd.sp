@@ -8,6 +8,7 @@ GATMO power-down current at the vdd, vref and ib pins
 .option reltol=1e-5 method=gear
 
 .include "supplies.spice"
+.include "trim_pins.spice"
 
 * DIGITAL INPUTS
 * en runs the macro for 4 us first, so the power-down state is entered as in use.
@@ -21,7 +22,7 @@ Xk2_buffer vddb 0 0 vddb vddb k2 sky130_fd_sc_hd__buf_2
 Xk3_buffer vddb 0 0 vddb vddb k3 sky130_fd_sc_hd__buf_2
 
 * MACRO
-Xmacro vdd 0 en k0 k1 k2 k3 ib vref clk_out gatmo
+Xmacro vdd 0 en k0 k1 k2 k3 tr0 tr1 tr2 tr3 tr4 tr5 ib vref clk_out gatmo
 
 * CLOCK LOAD
 Xclk_load clk_out 0 0 vddb vddb clk_load_out sky130_fd_sc_hd__clkbuf_4

@@ -29,8 +29,17 @@ xbk1 kin 0 0 vdd vdd k1 sky130_fd_sc_hd__buf_2
 xbk2 kin 0 0 vdd vdd k2 sky130_fd_sc_hd__buf_2
 xbk3 kin 0 0 vdd vdd k3 sky130_fd_sc_hd__buf_2
 
+* TRIM PINS
+* The reset code 29 (011101), each bit a buffer on the ramping supply
+xbtr0 vdd 0 0 vdd vdd tr0 sky130_fd_sc_hd__buf_2
+xbtr1 0 0 0 vdd vdd tr1 sky130_fd_sc_hd__buf_2
+xbtr2 vdd 0 0 vdd vdd tr2 sky130_fd_sc_hd__buf_2
+xbtr3 vdd 0 0 vdd vdd tr3 sky130_fd_sc_hd__buf_2
+xbtr4 vdd 0 0 vdd vdd tr4 sky130_fd_sc_hd__buf_2
+xbtr5 0 0 0 vdd vdd tr5 sky130_fd_sc_hd__buf_2
+
 * MACRO AND LOAD
-xdut vdd 0 en k0 k1 k2 k3 ib vref clk_out gatmo
+xdut vdd 0 en k0 k1 k2 k3 tr0 tr1 tr2 tr3 tr4 tr5 ib vref clk_out gatmo
 xload clk_out 0 0 vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_4
 cload clk_buf 0 20f
 

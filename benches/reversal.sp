@@ -2,6 +2,7 @@ GATMO reversal step of the multiplier and ramp at M = 2 and M = 16, both reversa
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 .include "supplies.spice"
+.include "trim_pins.spice"
 
 * CONTROLS
 * en at 1 us; the ramp charges from 10 us for one segment, discharges for one and charges again.
@@ -23,7 +24,8 @@ xbup upa 0 0 vddb vddb up sky130_fd_sc_hd__buf_2
 xbdn dna 0 0 vddb vddb dn sky130_fd_sc_hd__buf_2
 
 * MULTIPLIER, RAMP AND WINDOW LOAD
-xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk i_wake bias
+xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_trim ngate ncas pcas i_wake bias
+xtrim vdd 0 on onb tr0 tr1 tr2 tr3 tr4 tr5 i_trim ngate ncas pcas i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk trimdac
 xladder vdd 0 vref on onb vth_lo vth_hi vdn ladder
 xwake vdd 0 on onb i_wake ready readyb wake
 xdut vdd 0 vin vth_lo vdn vref k0 k1 k2 k3 on onb ready readyb i_cmult_src i_cmult_snk cmult

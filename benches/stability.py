@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ("bias", "ladder", "wake", "ramp", "comparator_lo", "comparator_hi", "sr_latch")
+BLOCKS = ("bias", "trimdac", "ladder", "wake", "ramp", "comparator_lo", "comparator_hi", "sr_latch")
 OPENED = ("x", "xg", "xgp", "fx", "fxg", "fr", "frg", "dn2", "dn2s", "dp2", "dp2s")
 FIGURES = ("pm_gm_deg", "pm_follower_n_deg", "pm_follower_p_deg", "pm_cas_n_deg", "pm_cas_p_deg")
 
@@ -100,6 +100,7 @@ def main():
             *[f'.include "{ROOT}/circuits/{block}.spice"' for block in BLOCKS],
             f'.include "{folder}/cmult_open.spice"',
             f'.include "{ROOT}/benches/supplies.spice"',
+            f'.include "{ROOT}/benches/trim_pins.spice"',
             f'.include "{ROOT}/benches/stability_loops.spice"',
             ".end"]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")

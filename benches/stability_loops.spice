@@ -26,7 +26,8 @@ xbup upa 0 0 vddb vddb up sky130_fd_sc_hd__buf_2
 xbdn dna 0 0 vddb vddb dn sky130_fd_sc_hd__buf_2
 
 * BIAS, RAMP AND WINDOW
-xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk i_wake bias
+xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_trim ngate ncas pcas i_wake bias
+xtrim vdd 0 on onb tr0 tr1 tr2 tr3 tr4 tr5 i_trim ngate ncas pcas i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk trimdac
 xladder vdd 0 vref on onb vth_lo vth_hi vdn ladder
 xwake vdd 0 on onb i_wake ready readyb wake
 xramp vdd 0 vin up dn on onb i_ramp_src i_ramp_snk ramp

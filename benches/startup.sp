@@ -1,4 +1,4 @@
-GATMO bias, ladder and wake start-up from power-down
+GATMO bias, trim DAC, ladder and wake start-up from power-down
 
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -21,6 +21,7 @@ Rcopy copy vss 1meg
 .ends
 
 .include "supplies.spice"
+.include "trim_pins.spice"
 
 * ENABLE
 Ven en_source 0 PWL(0 0 1u 0 1.002u {vdd})
@@ -28,7 +29,9 @@ Ren en_source en_in 1k
 Xen_buffer en_in 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
-Xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk i_wake bias
+Xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_trim ngate ncas pcas i_wake bias
+Vm_trim i_trim trim_in 0
+Xtrim vdd 0 on onb tr0 tr1 tr2 tr3 tr4 tr5 trim_in ngate ncas pcas i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk trimdac
 Xladder vdd 0 vref on onb vth_lo vth_hi vdn ladder
 Xwake vdd 0 on onb wake_in ready readyb wake
 
@@ -58,7 +61,7 @@ Xcmult_src_b cmult_src vdd 0 nmos_consumer
 Vm_wake i_wake wake_in 0
 
 .control
-save v(en) v(ready) v(vth_lo) v(vth_hi) v(vdn) v(vdd) i(vm_cmp_lo) i(vm_ramp_snk) i(vm_cmult_snk) i(vm_cmp_hi) i(vm_ramp_src) i(vm_cmult_src) i(vm_wake)
+save v(en) v(ready) v(vth_lo) v(vth_hi) v(vdn) v(vdd) i(vm_cmp_lo) i(vm_ramp_snk) i(vm_cmult_snk) i(vm_cmp_hi) i(vm_ramp_src) i(vm_cmult_src) i(vm_wake) i(vm_trim)
 tran 2n 14u
 
 * ENABLE AND READY EDGES
@@ -66,22 +69,33 @@ let half = v(vdd)[0] / 2
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_ready when v(ready)=$&half rise=1
 
-* BIAS CURRENTS
+* BIAS AND TRIMMED CURRENTS
 * A measure that fails keeps the 1 s it is preset to, and so does an output off its nominal by 10%.
+* The trim DAC's outputs settle after its input from the bias, so they are timed apart.
 let last = length(time) - 1
 let settle = 0
-foreach group 1 0.5 0.25
+let trim_settle = 0
+* Groups 1, 2 and 5 are the bias's outputs, 3 and 4 the trim DAC's
+foreach group 1 2 5 3 4
   if $group = 1
     let nominal = 1e-6
-    set outputs = ( vm_cmp_lo vm_cmult_snk vm_cmp_hi vm_cmult_src )
+    set outputs = ( vm_cmp_lo vm_cmp_hi )
   end
-  if $group = 0.5
+  if $group = 2
     let nominal = 0.5e-6
-    set outputs = ( vm_ramp_snk vm_ramp_src )
+    set outputs = ( vm_trim )
   end
-  if $group = 0.25
+  if $group = 5
     let nominal = 0.25e-6
     set outputs = ( vm_wake )
+  end
+  if $group = 3
+    let nominal = 1e-6
+    set outputs = ( vm_cmult_snk vm_cmult_src )
+  end
+  if $group = 4
+    let nominal = 0.5e-6
+    set outputs = ( vm_ramp_snk vm_ramp_src )
   end
   foreach name $outputs
     let current = i($name)
@@ -92,8 +106,14 @@ foreach group 1 0.5 0.25
     if abs(final / nominal - 1) > 0.1
       let t_in = 1
     end
-    if t_in > settle
-      let settle = t_in
+    if $group = 3 | $group = 4
+      if t_in > trim_settle
+        let trim_settle = t_in
+      end
+    else
+      if t_in > settle
+        let settle = t_in
+      end
     end
   end
 end
@@ -113,7 +133,8 @@ end
 let settle_us = (settle - t_en) * 1e6
 let wake_delay_us = (t_ready - t_en) * 1e6
 let ladder_settle_us = (ladder - t_en) * 1e6
-print settle_us wake_delay_us ladder_settle_us
+let trim_settle_us = (trim_settle - t_en) * 1e6
+print settle_us wake_delay_us ladder_settle_us trim_settle_us
 .endc
 
 .end

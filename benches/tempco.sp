@@ -3,6 +3,7 @@ GATMO period at M = 8 at -40 C and at 85 C
 .include "../circuits/gatmo.spice"
 
 .include "supplies.spice"
+.include "trim_pins.spice"
 
 * CONTROLS
 * K = 7, en high at 2 us
@@ -14,7 +15,7 @@ xbk2 vddb 0 0 vddb vddb k2 sky130_fd_sc_hd__buf_2
 xbk3 0 0 0 vddb vddb k3 sky130_fd_sc_hd__buf_2
 
 * MACRO AND LOAD
-xdut vdd 0 en k0 k1 k2 k3 ib vref clk_out gatmo
+xdut vdd 0 en k0 k1 k2 k3 tr0 tr1 tr2 tr3 tr4 tr5 ib vref clk_out gatmo
 xload clk_out 0 0 vddb vddb clk_buf sky130_fd_sc_hd__clkbuf_4
 cload clk_buf 0 20f
 

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en ib on onb i_cmp_lo i_cmp_hi i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk i_wake
+.subckt bias vdd vss en ib on onb i_cmp_lo i_cmp_hi i_trim ngate ncas pcas i_wake
 
 * ENABLE BUFFERS
 Xonb_n onb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 fF in 1 ns
@@ -39,24 +39,14 @@ Xcmp_lo_n1 cmp_lo_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 a
 Xcmp_lo_n2 cmp_lo_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 Xcmp_lo_c1 i_cmp_lo ncas cmp_lo_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos cascode, in saturation from 0.3 V
 Xcmp_lo_c2 i_cmp_lo ncas cmp_lo_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xramp_snk_n ramp_snk_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ nmos unit
-Xramp_snk_c i_ramp_snk ncas ramp_snk_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos cascode
-Xcmult_snk_n1 cmult_snk_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ nmos unit
-Xcmult_snk_n2 cmult_snk_x ngate vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
-Xcmult_snk_c1 i_cmult_snk ncas cmult_snk_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos cascode
-Xcmult_snk_c2 i_cmult_snk ncas cmult_snk_x vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS OUTPUTS
 Xcmp_hi_p1 cmp_hi_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ pmos unit
 Xcmp_hi_p2 cmp_hi_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 Xcmp_hi_c1 i_cmp_hi pcas cmp_hi_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos cascode, in saturation up to 1.2 V at ss_cold
 Xcmp_hi_c2 i_cmp_hi pcas cmp_hi_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xramp_src_p ramp_src_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ pmos unit
-Xramp_src_c i_ramp_src pcas ramp_src_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos cascode
-Xcmult_src_p1 cmult_src_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ pmos unit
-Xcmult_src_p2 cmult_src_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
-Xcmult_src_c1 i_cmult_src pcas cmult_src_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos cascode
-Xcmult_src_c2 i_cmult_src pcas cmult_src_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtrim_p trim_x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ pmos unit, the fixed half of the trim DAC's input
+Xtrim_c i_trim pcas trim_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos cascode
 Xwake_p1 wake_y pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ two units in series for half the unit current
 Xwake_p2 wake_x pgate wake_y vdd sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 Xwake_c i_wake pcas wake_x vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos cascode

@@ -1,7 +1,8 @@
-.subckt gatmo vdd vss en k0 k1 k2 k3 ib vref clk_out
+.subckt gatmo vdd vss en k0 k1 k2 k3 tr0 tr1 tr2 tr3 tr4 tr5 ib vref clk_out
 
-* BIAS AND REFERENCES
-xbias vdd vss en ib on onb i_cmp_lo i_cmp_hi i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk i_wake bias
+* BIAS, TRIM AND REFERENCES
+xbias vdd vss en ib on onb i_cmp_lo i_cmp_hi i_trim ngate ncas pcas i_wake bias
+xtrim vdd vss on onb tr0 tr1 tr2 tr3 tr4 tr5 i_trim ngate ncas pcas i_ramp_src i_ramp_snk i_cmult_src i_cmult_snk trimdac
 xladder vdd vss vref on onb vth_lo vth_hi vdn ladder
 xwake vdd vss on onb i_wake ready readyb wake
 
