@@ -18,12 +18,14 @@ $(BENCHES): layout
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/sim/logic
 
-# The model's parameters at tt for the self-test's testbench, from the model bench
+# The model's parameters at each corner for the self-test's testbench, from the model bench
 tb_params: layout
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/sim/tb_params
-	test -s build/sim/tb_params/spec/model/tt/gatmo_model_params.svh
-	(echo "// Written by make tb_params: the model bench's parameters at tt (1.8 V, 27 C) with cmult extracted"; \
-	 cat build/sim/tb_params/spec/model/tt/gatmo_model_params.svh) > tb/gatmo_model_params.svh
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out build/sim/tb_params
+	for corner in tt ss_cold ff_hot; do \
+	  test -s build/sim/tb_params/spec/model/$$corner/gatmo_model_params.svh || exit 1; \
+	  (echo "// Written by make tb_params: the model bench's parameters at $$corner with cmult extracted"; \
+	   cat build/sim/tb_params/spec/model/$$corner/gatmo_model_params.svh) > tb/corners/$$corner/gatmo_model_params.svh; \
+	done
 
 # DC current into the held top plate over 200 fixed seeds at tt, outside CI; the bench reads device
 # currents, so it runs on the schematic

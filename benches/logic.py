@@ -7,10 +7,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ["rtl/gatmo_selftest.sv"]
+# The model bench's parameters at each corner, included by the model
+CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# Top module, its own sources and the figure it prints
-BENCHES = [("selftest_tb", ["rtl/gatmo_model.sv", "tb/selftest_tb.sv"], "failures"),
-           ("selftest_reset_tb", ["tb/selftest_reset_tb.sv"], "reset_unknown")]
+# Top module, its own sources, the figure it prints and the corners it runs at
+BENCHES = [("selftest_tb", ["rtl/gatmo_model.sv", "tb/selftest_tb.sv"], "failures", CORNERS),
+           ("selftest_reset_tb", ["tb/selftest_reset_tb.sv"], "reset_unknown", (None,))]
 
 
 def run(command, folder, log):
@@ -22,9 +24,18 @@ def run(command, folder, log):
     return done.returncode, (folder / log).read_text()
 
 
-def bench(top, sources, figure, folder):
+def bench(top, sources, figure, folder, corner=None):
     files = [str(ROOT / name) for name in DESIGN + sources]
-    code, text = run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", f"{top}.vvp", "-s", top] + files,
+    include = []
+    if corner:
+        parameters = ROOT / "tb/corners" / corner
+        if not (parameters / "gatmo_model_params.svh").is_file():
+            print(f"logic: no model parameters in {parameters}", file=sys.stderr)
+            return None
+        include = ["-I", str(parameters)]
+        folder = folder / corner
+        folder.mkdir()
+    code, text = run(["iverilog", "-g2012", *include, "-o", f"{top}.vvp", "-s", top] + files,
                      folder, f"{top}.compile.log")
     if code or re.search(r"(?im)^.*\b(error|sorry)\b", text):
         print(f"logic: {top} does not compile (iverilog exit {code})", file=sys.stderr)
@@ -33,14 +44,16 @@ def bench(top, sources, figure, folder):
 
     # The benches end themselves at a simulation time limit, which prints no figure
     code, text = run(["vvp", "-n", f"{top}.vvp"], folder, f"{top}.log")
+    where = f"{top} at {corner}" if corner else top
     for line in text.splitlines():
         if line.startswith("MISMATCH"):
-            print(f"logic: {line}", file=sys.stderr)
+            print(f"logic: {where}: {line}", file=sys.stderr)
     found = re.findall(rf"^{figure} = (\d+)$", text, re.M)
     if code or len(found) != 1:
-        print(f"logic: {top} ended with vvp exit {code} and {len(found)} lines '{figure} = N'", file=sys.stderr)
+        print(f"logic: {where} ended with vvp exit {code} and {len(found)} lines '{figure} = N'", file=sys.stderr)
         print(text[-2000:], file=sys.stderr)
         return None
+    print(f"logic: {where}: {found[0]} {figure}", file=sys.stderr)
     return int(found[0])
 
 
@@ -49,11 +62,14 @@ def main():
         folder = Path(tempfile.mkdtemp(prefix="logic_", dir=os.environ["SIGNOFF_DIR"]))
     else:
         folder = Path(tempfile.mkdtemp(prefix="gatmo_logic_"))
-    values = [(figure, bench(top, sources, figure, folder)) for top, sources, figure in BENCHES]
-    if any(value is None for _, value in values):
+    values = {}
+    for top, sources, figure, corners in BENCHES:
+        counts = [bench(top, sources, figure, folder, corner) for corner in corners]
+        values[figure] = None if None in counts else sum(counts)
+    if None in values.values():
         print(f"logic: logs in {folder}", file=sys.stderr)
         return 1
-    for figure, value in values:
+    for figure, value in values.items():
         print(f"{figure} = {value}")
     return 0
 

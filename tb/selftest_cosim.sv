@@ -20,11 +20,17 @@ module selftest_cosim (
     .osc_clk      (pins_in[0]),
     .k_user       (4'd0),
     .en_user      (1'b0),
+    .trim_en      (1'b0),
+    .tr_user      (6'd0),
     .k            (k),
     .en           (en),
+    .tr           (),
     .st_done      (st_done),
     .st_pass      (st_pass),
-    .st_fail_code (st_fail_code)
+    .st_fail_code (st_fail_code),
+    .tr_code      (),
+    .trim_done    (),
+    .trim_fail    ()
   );
 
   assign pins_out = {en, k, st_done, st_pass, st_fail_code};

@@ -150,32 +150,71 @@ one unit short) moves the model's linearity to 7.8 to 9.2%.
 
 ## Self-test
 
-gatmo_selftest (rtl/gatmo_selftest.sv) sits between the chip and the macro's code and enable pins.
-In test mode it holds the macro enabled and steps K from 1 to 15. For each code it waits one
+gatmo_selftest (rtl/gatmo_selftest.sv) sits between the chip and the macro's code, enable and trim
+pins. In test mode it holds the macro enabled and steps K from 1 to 15. For each code it waits one
 period to settle and then counts both edges of the 4 MHz tester clock over the next period, so
 N(1) is about 128. A code passes only when 100·(2N(K) + 2) <= 106·M·(N(1) - 1) and
 100·(2N(K) - 2) >= 94·M·(N(1) + 1), so no code more than 6% off can pass. The test stops at the
 first failing code. A clock that stops for 1024 tester cycles (256 us) fails the code in use.
+
+In trim mode (trim_en high, test_en low) it holds the macro enabled at M = 2 and searches for the
+trim code tr that brings the period nearest to 16 us. A higher code gives more current and a
+shorter period. After the wake it finds a rising edge of clk_out and lets one period settle. The
+search then tries the bits of tr from the MSB down, starting with every bit clear. Each trial sets
+its bit and counts both tester-clock edges over four periods against 512 counts, and the bit is
+kept when the count is at least 510 (the target less half a step of about 4.4 counts), which
+rounds to the nearest code. tr changes at the clk_out edge that ends a count, and the period after
+each change is left out because the macro may finish it at the old current. A last count at the
+final code decides trim_fail, which is raised when the search ends at code 0 with fewer than 510
+counts or at code 63 with more than 514, since no code can correct either. trim_done then rises
+with the code on tr_code, and tr keeps that code while trim_en stays high.
 
 | Port | Direction | Description |
 |---|---|---|
 | tclk | input | 4 MHz tester clock |
 | rst_n | input | asynchronous reset, released through two flops |
 | test_en | input | test mode; dropping it clears the flags, raising it starts again at K = 1 |
+| trim_en | input | trim mode; dropping it clears the flags, raising it starts a new search |
 | osc_clk | input | the macro's clk_out, synchronised inside |
-| k_user[3:0], en_user | input | the chip's code and enable, passed through outside test mode |
-| k[3:0], en | output | to the macro |
+| k_user[3:0], en_user | input | the chip's code and enable, passed through outside test and trim mode |
+| tr_user[5:0] | input | the chip's trim code, passed through outside trim mode and in reset |
+| k[3:0], en, tr[5:0] | output | to the macro |
 | st_done, st_pass, st_fail_code[3:0] | output | flags, read while test_en is high |
+| trim_done, trim_fail | output | flags, read while trim_en is high |
+| tr_code[5:0] | output | code found by the last search that ended, 27 (the reset code) until then |
 
-The test takes the wake and two periods a code, 2.12 ms on the model at tt. The logic is about
-980 cells after Yosys synthesis. `make logic` runs its two Icarus benches on RTL (`logic` bench of
-signoff/gatmo.toml). The self-checking bench runs the self-test on the real-number model with its
-tt parameters (tb/gatmo_model_params.svh, written by `make tb_params`), through a healthy run, codes
-6.5% and 3% off, two codes off, ib open, clk_out stopped, a missing tester clock, and reset and test
-mode dropped midway. A code is put off by scaling ib while that code is applied. "Off" is taken
-against the line that the self-test judges, M/2 times the period at M = 2: the model's own codes lie
-0.9 to 2.4% above it at tt, so the bench first measures each code's period outside test mode. The
-reset test fails on any unknown output.
+Test mode takes precedence. While test_en is high the trim stays idle with trim_done low, and when
+test_en falls with trim_en still high the search starts from the beginning. Dropping trim_en aborts
+a search and returns k, en and tr to the user's pins, and tr_code keeps its value. en_user does not
+matter in trim mode. A clk_out that stops for 256 us ends the search with trim_done and trim_fail
+high and tr_code unchanged, and tr holds the code on trial. The logic cannot see its own clock
+stop. Without tclk every output holds a known value and trim_done stays low. A search that tclk
+interrupts continues when it resumes, but the count that spans the gap can be off by up to a
+period, so its bit may be wrong, and the trim must be run again.
+
+The test takes the wake and two periods a code, 2.12 ms on the model at tt. The trim takes the wake,
+up to a period to find an edge and 35 periods, 580 us on the model at tt. The logic is about 1,200
+cells after Yosys synthesis. `make logic` runs its two Icarus benches on RTL (`logic` bench of
+signoff/gatmo.toml). The self-checking bench runs the logic on the real-number model once with the
+parameters of each corner (tb/corners/CORNER/gatmo_model_params.svh, written by `make tb_params`),
+and its failures are summed. The self-test goes through a healthy run, codes 6.5% and 3% off, two
+codes off, ib open, clk_out stopped, a missing tester clock, and reset and test mode dropped midway.
+A code is put off by scaling ib while that code is applied. "Off" is taken against the line that the
+self-test judges, M/2 times the period at M = 2: the model's own codes lie 0.9 to 2.4% above it at
+tt, so the bench first measures each code's period outside test mode. The reset test fails on any
+unknown output.
+
+The trim goes through the nominal model, periods 15% long and short, periods no code can reach (45%
+long, 30% short), test mode before and during a search, trim_en and en_user dropped in a search,
+clk_out stopped, and tclk missing or stopped in a count. Periods are scaled through ib as for the
+self-test. The bench measures the period at trim codes 0 and 63, fits it to A/f + D with f from the
+model's trim_factor and D from the comparator delays, and expects the code whose count lies nearest
+to 512. A neighbour of that code is accepted only when the two lie within the quantisation band of
+each other, that is when their distances from the target differ by no more than twice the sum of one
+count and the gap between the logic's fixed half step of 2 counts and half the step between them.
+Every search must put a six-bit sequence of codes on tr, change tr only just after a rising edge of
+clk_out, and end after 36 edges (seven counts). tb/trim_cosim.sv packs the trim's ports into two
+vectors for a d_cosim bench, as tb/selftest_cosim.sv does for the self-test.
 
 The `cosim` bench runs the same logic in Icarus inside ngspice (d_cosim) on the transistor macro,
 through codes 1 and 2, at every corner. It checks that each code change follows the edge that ends
@@ -185,8 +224,8 @@ of the CI run, cmult extracted).
 
 flow/run.sh takes gatmo_selftest through the stock OpenROAD flow on sky130hd (`make flow`, or
 the `flow` bench). Timed at the slow and fast Liberty corners with a 5% derate, the routed block
-has no DRC violation, 114.16 ns of worst setup slack and 0.132 ns of worst hold slack
-(`signoff sim signoff/gatmo.toml flow`, about 4 minutes).
+has no DRC violation, 112.57 ns of worst setup slack and 0.137 ns of worst hold slack
+(`signoff sim signoff/gatmo.toml flow`, about 5 minutes).
 
 ## Tools and set-up
 
@@ -209,8 +248,8 @@ vin held at mid-window, the DC current into vin and each output unit's current a
 200 fixed seeds on the schematic in about 3 minutes on eight cores; it is the sizing loop for the
 ratio over mismatch. `make mismatch` runs it and the osc bench over 200 fixed seeds and writes
 doc/mismatch.md, and `make crossings` runs each block's shortest bench at the crossings of
-benches/crossings.toml and writes doc/crossings.md. `make tb_params` rewrites the model's tt
-parameters for the self-test's testbench from the model bench. `make plots` draws the datasheet plots in doc/
+benches/crossings.toml and writes doc/crossings.md. `make tb_params` rewrites the model's
+parameters at tt, ss_cold and ff_hot for the self-test's testbench from the model bench. `make plots` draws the datasheet plots in doc/
 (period against code, the M = 2 triangle, the impedance phase) from fresh runs at tt on the extracted
 core in about 9 minutes on three cores, and prints the figures plotted; it needs matplotlib
 (`pip install matplotlib`). `make clean` removes `build/`.
@@ -227,7 +266,7 @@ eight cores and 151 core-minutes.
 | circuits/ | one SPICE subcircuit a block; out_mirror.spice is written by out_mirror.py |
 | rtl/ | the self-test logic and the real-number model in SystemVerilog |
 | flow/ | the OpenROAD set-up and script for the self-test logic |
-| tb/ | the self-test's Icarus benches, its d_cosim wrapper, and the model's tt parameters (written by `make tb_params`) |
+| tb/ | the self-test's Icarus benches, its d_cosim wrappers, and the model's parameters at each corner (written by `make tb_params`) |
 | benches/ | ngspice decks, the command benches (stability, model, agreement, cosim, logic, flow), the offset, mismatch and crossings report writers |
 | layout/ | cmult.tcl (Magic) and png.py, which draws doc/cmult_layout.png |
 | signoff/ | gatmo.toml, cmult.toml, the locked limits and the pending list |

@@ -158,23 +158,34 @@ stops for 256 us fails the code in use.
 | tclk | input | 4 MHz tester clock |
 | rst_n | input | asynchronous reset, released through two flops |
 | test_en | input | high for test mode; low clears the flags, and the next rise starts again at K = 1 |
+| trim_en | input | high for trim mode; low clears the flags, and the next rise starts a new search |
 | osc_clk | input | the macro's clk_out |
-| k_user[3:0], en_user | input | the chip's code and enable, passed to the macro outside test mode |
-| k[3:0], en | output | to the macro |
+| k_user[3:0], en_user | input | the chip's code and enable, passed to the macro outside test and trim mode |
+| tr_user[5:0] | input | the chip's trim code, passed to the macro outside trim mode |
+| k[3:0], en, tr[5:0] | output | to the macro |
 | st_done | output | the test has ended |
 | st_pass | output | every code passed |
 | st_fail_code[3:0] | output | first failing code, 0 when every code passed |
+| trim_done | output | the search has ended |
+| trim_fail | output | no code reaches 16 us within half a step, or clk_out stopped |
+| tr_code[5:0] | output | code found by the last search, 27 after reset |
 
 To use it, the tester holds rst_n high, runs tclk, raises test_en and waits for st_done. The test
 takes 2.12 ms at tt on the model: the wake, a period to find the first edge and two periods a
-code. Without a tester clock the flags stay at their reset values. The logic is about 980 cells,
-and the routed block from the stock OpenROAD flow on sky130hd (10,904 um2) has no routing
-violation, 114.16 ns of setup slack and 0.132 ns of hold slack at the slow and fast corners with
+code. Without a tester clock the flags stay at their reset values. The logic is about 1,200 cells,
+and the routed block from the stock OpenROAD flow on sky130hd (13,180 um2) has no routing
+violation, 112.57 ns of setup slack and 0.137 ns of hold slack at the slow and fast corners with
 a 5% derate (`flow` bench).
+
+For the trim, the tester raises trim_en with test_en low and waits for trim_done. The block runs
+the macro at M = 2 and searches the six bits of tr, MSB first, on counts over four periods, so that
+the period lands on the code nearest to 16 us. The search takes 580 us at tt on the model. Test
+mode takes precedence, and the search starts again when test_en falls. The result stays on
+tr_code after trim_en falls, so the chip can apply it through tr_user.
 
 | Self-test figure | Limit | Result | Bench |
 |---|---|---|---|
-| testbench mismatches on the model, all 15 codes | 0 | 0 | logic |
+| testbench mismatches on the model, all 15 codes and the trim, each corner's parameters | 0 | 0 | logic |
 | unknown outputs after reset | 0 | 0 | logic |
 | d_cosim on transistors, codes 1 and 2, every corner | 0 | 0 at tt, ss_cold and ff_hot | cosim |
 
