@@ -1,4 +1,4 @@
-GATMO reversal step of the multiplier and ramp at M = 2 and M = 16, both reversals
+GATMO reversal step of the multiplier and ramp at M = 2 and M = 16, both reversals, at the reset trim code and codes 0 and 63
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 .include "supplies.spice"
@@ -46,60 +46,74 @@ let peak_mv = 0
 let step_m2_mv = 0
 let step_m16_mv = 0
 let gm_us = 0
-foreach m 2 16
-  if $m = 2
-    alterparam khigh = 0
-    alterparam seg = 6u
-  else
-    alterparam khigh = 1
-    alterparam seg = 48u
-  end
-  reset
-  let s = 6e-6
-  if $m = 16
-    let s = 48e-6
-  end
-  let dt = s/600
-  let tend = 10e-6 + 3*s
-  tran $&dt $&tend 0 $&dt
-  foreach edge 1 2
-    let tr = 10e-6 + $edge*s
-    let p1 = tr - 5*s/6
-    let p2 = tr - s/6
-    let p3 = tr + s/6
-    let p4 = tr + 5*s/6
-    meas tran a1 find v(vin) at=$&p1
-    meas tran a2 find v(vin) at=$&p2
-    meas tran b1 find v(vin) at=$&p3
-    meas tran b2 find v(vin) at=$&p4
-    let before = a2 + (a2 - a1)/4
-    let after = b1 - (b2 - b1)/4
-    let gap = abs(before - after)*1e3
-    let line = b1 + (b2 - b1)*(time - p3)/(p4 - p3)
-    let stray = abs(v(vin) - line)
-    meas tran far max stray from=$&tr to=$&p3
-    let far_mv = far*1e3
-    echo "reversal at M = $m, edge $edge: step $&gap mV, peak $&far_mv mV"
-    if gap > const.step_mv
-      let const.step_mv = gap
+let step_code0_mv = 0
+let step_code63_mv = 0
+* The reset code 29 gives the specification's figures, and codes 0 and 63 the trim's ends.
+foreach code 29 0 63
+  alterparam trim_code = $code
+  foreach m 2 16
+    if $m = 2
+      alterparam khigh = 0
+      alterparam seg = 6u
+    else
+      alterparam khigh = 1
+      alterparam seg = 48u
     end
-    if far_mv > const.peak_mv
-      let const.peak_mv = far_mv
+    reset
+    let s = 6e-6
+    if $m = 16
+      let s = 48e-6
     end
-    if $m = 2 and gap > const.step_m2_mv
-      let const.step_m2_mv = gap
+    let dt = s/600
+    let tend = 10e-6 + 3*s
+    tran $&dt $&tend 0 $&dt
+    foreach edge 1 2
+      let tr = 10e-6 + $edge*s
+      let p1 = tr - 5*s/6
+      let p2 = tr - s/6
+      let p3 = tr + s/6
+      let p4 = tr + 5*s/6
+      meas tran a1 find v(vin) at=$&p1
+      meas tran a2 find v(vin) at=$&p2
+      meas tran b1 find v(vin) at=$&p3
+      meas tran b2 find v(vin) at=$&p4
+      let before = a2 + (a2 - a1)/4
+      let after = b1 - (b2 - b1)/4
+      let gap = abs(before - after)*1e3
+      let line = b1 + (b2 - b1)*(time - p3)/(p4 - p3)
+      let stray = abs(v(vin) - line)
+      meas tran far max stray from=$&tr to=$&p3
+      let far_mv = far*1e3
+      echo "reversal at code $code, M = $m, edge $edge: step $&gap mV, peak $&far_mv mV"
+      if $code = 29
+        if gap > const.step_mv
+          let const.step_mv = gap
+        end
+        if far_mv > const.peak_mv
+          let const.peak_mv = far_mv
+        end
+        if $m = 2 and gap > const.step_m2_mv
+          let const.step_m2_mv = gap
+        end
+        if $m = 16 and gap > const.step_m16_mv
+          let const.step_m16_mv = gap
+        end
+      end
+      if $code = 0 and gap > const.step_code0_mv
+        let const.step_code0_mv = gap
+      end
+      if $code = 63 and gap > const.step_code63_mv
+        let const.step_code63_mv = gap
+      end
     end
-    if $m = 16 and gap > const.step_m16_mv
-      let const.step_m16_mv = gap
+    if $m = 2 and $code = 29
+      * x sits at ref + iC/(Gm/M), so its shift between the settled ramps gives the loop's Gm
+      let tx1 = 10e-6 + 5*s/6
+      let tx2 = 10e-6 + 11*s/6
+      meas tran xup find v(xdut.x) at=$&tx1
+      meas tran xdown find v(xdut.x) at=$&tx2
+      let const.gm_us = 2*@iref[dc]/abs(xup - xdown)*1e6
     end
-  end
-  if $m = 2
-    * x sits at ref + iC/(Gm/M), so its shift between the settled ramps gives the loop's Gm
-    let tx1 = 10e-6 + 5*s/6
-    let tx2 = 10e-6 + 11*s/6
-    meas tran xup find v(xdut.x) at=$&tx1
-    meas tran xdown find v(xdut.x) at=$&tx2
-    let const.gm_us = 2*@iref[dc]/abs(xup - xdown)*1e6
   end
 end
 let step_mv = const.step_mv
@@ -107,5 +121,11 @@ let step_m2_mv = const.step_m2_mv
 let step_m16_mv = const.step_m16_mv
 let step_peak_mv = const.peak_mv
 let gm_us = const.gm_us
-print step_mv step_m2_mv step_m16_mv step_peak_mv gm_us
+let step_code0_mv = const.step_code0_mv
+let step_code63_mv = const.step_code63_mv
+let step_ends_mv = step_code0_mv
+if step_code63_mv > step_ends_mv
+  let step_ends_mv = step_code63_mv
+end
+print step_mv step_m2_mv step_m16_mv step_peak_mv gm_us step_code0_mv step_code63_mv step_ends_mv
 .endc
