@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("bias", "trimdac", "ladder", "wake", "ramp", "comparator_lo", "comparator_hi", "sr_latch")
 OPENED = ("x", "xg", "xgp", "fx", "fxg", "fr", "frg", "dn2", "dn2s", "dp2", "dp2s")
+TRIM_RESET, TRIM_ENDS = 29, (0, 63)
 FIGURES = ("pm_gm_deg", "pm_follower_n_deg", "pm_follower_p_deg", "pm_cas_n_deg", "pm_cas_p_deg")
 
 # LOOP OPENINGS
@@ -89,10 +90,8 @@ def opened_cmult(text):
     return text, ("schematic: " if hierarchical else "extracted: ") + "; ".join(done)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    text, note = opened_cmult(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    (folder / "cmult_open.spice").write_text(text)
+def loop_run(folder, code):
+    """The five loops' margins with the trim code on the pins, or None with the reason printed."""
     pdk = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     deck = ["GATMO loop gains on cmult opened at five gates",
             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -101,27 +100,42 @@ def main():
             f'.include "{folder}/cmult_open.spice"',
             f'.include "{ROOT}/benches/supplies.spice"',
             f'.include "{ROOT}/benches/trim_pins.spice"',
+            f".param trim_code={code}",
             f'.include "{ROOT}/benches/stability_loops.spice"',
             ".end"]
-    (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text()
-    print(f"stability: {note}")
+    name = "run" if code == TRIM_RESET else f"run_code{code}"
+    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text()
     for line in text.splitlines():
         if line.startswith(("Gm loop", "follower loop", "cascode loop")):
-            print(line)
+            print(f"trim code {code}: {line}")
     figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+    for figure in FIGURES:
+        found = re.findall(rf"^{figure}\s*=\s*(\S+)", text, re.M)
         if found:
-            figures[name] = found[-1]
-            print(f"{name} = {found[-1]}")
+            figures[figure] = found[-1]
     errors = [line for line in text.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line)]
     if done.returncode or errors or len(figures) != len(FIGURES):
         print("\n".join(errors[:5]) or text[-2000:], file=sys.stderr)
-        print(f"stability: ngspice exit {done.returncode}, {len(figures)} of {len(FIGURES)} figures", file=sys.stderr)
+        print(f"stability: trim code {code}: ngspice exit {done.returncode}, {len(figures)} of {len(FIGURES)} figures",
+              file=sys.stderr)
+        return None
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    text, note = opened_cmult(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    (folder / "cmult_open.spice").write_text(text)
+    print(f"stability: {note}")
+    runs = {code: loop_run(folder, code) for code in (TRIM_RESET, *TRIM_ENDS)}
+    if any(figures is None for figures in runs.values()):
         return 1
+    for figure in FIGURES:
+        print(f"{figure} = {runs[TRIM_RESET][figure]}")
+    print(f"pm_trim_ends_deg = {min(float(runs[code][figure]) for code in TRIM_ENDS for figure in FIGURES):.4g}")
     return 0
 
 

@@ -32,12 +32,13 @@ module gatmo_selftest (
   typedef enum logic [2:0] {IDLE, FIND, SETTLE, MEASURE, CHECK, DONE} state_t;
 
   // Trim search at M = 2
-  localparam logic [5:0] TRIM_RESET = 6'd27;
+  localparam logic [5:0] TRIM_RESET = 6'd29;
   localparam logic [5:0] TRIM_FIRST = 6'b100000;
   localparam int PERIODS = 4;            // periods in a count
   localparam int SKIP_PERIODS = 1;       // periods left out after each change of tr
   localparam int TARGET_COUNTS = 512;    // 4 periods of 16 us at 8 counts a microsecond
   localparam int HALF_STEP = 2;          // counts
+  localparam int MISS_COUNTS = HALF_STEP + 1;  // half a step and the count's own quantisation
   localparam int WAIT_MAX = PERIODS > SKIP_PERIODS ? PERIODS : SKIP_PERIODS;
   localparam int PERIOD_WIDTH = $clog2(WAIT_MAX);
   localparam int COUNT_WIDTH = $clog2(PERIODS * EDGES_MAX + 1);
@@ -268,9 +269,10 @@ module gatmo_selftest (
   assign keep = count_total >= COUNT_WIDTH'(TARGET_COUNTS - HALF_STEP);
   assign decided = keep ? trim_code : trim_code & ~trial_bit;
 
-  // An end code that no other code can correct
-  assign missed = (trim_code == 6'd63 && count_total > COUNT_WIDTH'(TARGET_COUNTS + HALF_STEP))
-               || (trim_code == 6'd0 && !keep);
+  // An end code that no other code can correct. The final count is read one count wide of the
+  // decisions' threshold, so a period within half a step of the target never raises the flag.
+  assign missed = (trim_code == 6'd63 && count_total > COUNT_WIDTH'(TARGET_COUNTS + MISS_COUNTS))
+               || (trim_code == 6'd0 && count_total < COUNT_WIDTH'(TARGET_COUNTS - MISS_COUNTS));
 
   always_ff @(posedge tclk or negedge reset_n)
     if (!reset_n) begin

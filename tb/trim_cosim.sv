@@ -6,8 +6,6 @@ module trim_cosim (
   output logic [18:0] pins_out   // en, k[3:0], tr[5:0], trim_done, trim_fail, tr_code[5:0]
 );
 
-  localparam logic [5:0] TRIM_RESET = 6'd27;
-
   logic [3:0] k;
   logic       en;
   logic [5:0] tr;
@@ -24,7 +22,7 @@ module trim_cosim (
     .osc_clk      (pins_in[0]),
     .k_user       (4'd0),
     .en_user      (1'b0),
-    .tr_user      (TRIM_RESET),
+    .tr_user      (selftest.TRIM_RESET),
     .k            (k),
     .en           (en),
     .tr           (tr),
