@@ -4,6 +4,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gatmo.toml
 # Cores for the runs outside CI: all of this machine's
 JOBS ?= $(shell nproc)
+MODEL_CORNERS := tt ss_cold ff_hot
+comma := ,
+space := $(empty) $(empty)
 BENCHES := osc zin reversal comparator stability startup pd tempco codes ramp cosim poweron
 
 .PHONY: all test unit signoff clean netlists layout offset mismatch crossings plots logic flow tb_params $(BENCHES)
@@ -20,10 +23,11 @@ logic:
 
 # The model's parameters at each corner for the self-test's testbench, from the model bench
 tb_params: layout
-	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out build/sim/tb_params
-	for corner in tt ss_cold ff_hot; do \
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0 -j $(JOBS) --out build/sim/tb_params
+	for corner in $(MODEL_CORNERS); do \
 	  test -s build/sim/tb_params/spec/model/$$corner/gatmo_model_params.svh || exit 1; \
-	  (echo "// Written by make tb_params: the model bench's parameters at $$corner with cmult extracted"; \
+	  mkdir -p tb/corners/$$corner; \
+	  (echo "// Written by make tb_params: the model bench's parameters at $$corner, cmult extracted, run build/sim/tb_params at commit $$(git rev-parse --short HEAD)"; \
 	   cat build/sim/tb_params/spec/model/$$corner/gatmo_model_params.svh) > tb/corners/$$corner/gatmo_model_params.svh; \
 	done
 

@@ -6,10 +6,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = range(1, 16)
-GROUPS = (1, 2, 4, 8)
 SLOPE_CAPACITANCE = 5e-12  # the comparator ramps run at IB/(M x 5 pF), the nominal slope of each code
 SPAN = 0.02  # each comparator ramp starts and ends this far from its tap
 SETTLE = 1.5e-6  # hold before each comparator ramp, as the comparator rests through a half period
+VIN_RESISTANCE = 1e3  # rvin of model_window.sp
+CHARGE_PARTS = ("at", "linear", "total", "from")
+MIRROR_POINTS = ("low", "zero", "high", "swing")
 TRIM_RESET = 27
 TRIM_BASE = 91  # DAC base units; the code adds its units to these
 RS_BAND = (1e3, 300e3)  # Rs is the least real part of the impedance here, clear of the leak and the loop
@@ -84,7 +86,8 @@ def run(setting, deck, names):
 # BLOCK RUNS
 
 def window_deck(setting):
-    """Comparator ramps at each code's slope past each tap, with the measures of their delays."""
+    """Comparator ramps at each code's slope past each tap, with the measures of their delays and of the
+    charge that each comparator takes from vin beyond its linear load before it trips."""
     high, low = setting["vref"] * 7 / 12, setting["vref"] * 3 / 12
     points = [(0, low), (14e-6, low)]
     control = [".option method=gear", ".control", "tran 10n {end}",
@@ -92,6 +95,7 @@ def window_deck(setting):
                "meas tran vth_hi_v avg v(vth_hi) from=12u to=13u",
                "meas tran vth_lo_v avg v(vth_lo) from=12u to=13u",
                "let wake_delay_us = (wake_at - 1.001e-6)*1e6",
+               f"let vin_current = (v(vin_source) - v(vin))/{VIN_RESISTANCE:g}",
                "print wake_delay_us vth_hi_v vth_lo_v"]
     t = 14e-6
     for code in CODES:
@@ -111,19 +115,52 @@ def window_deck(setting):
                         f"targ v({leave}) val=0.9 fall=1 td={ramp_from:.9g}",
                         f"let {name}_ns = ({name}_on + {name}_off)*0.5e9",
                         f"print {name}_ns"]
+            # the linear load's current is read on the first half of the ramp's way to the tap
+            charge = f"qc_{edge}_m{code + 1}"
+            control += [f"meas tran {charge}_at when v(vin)=$&{tap} {cross}=1 td={ramp_from:.9g}",
+                        f"meas tran {charge}_linear avg vin_current from={ramp_from + 0.05 * length:.9g} "
+                        f"to={ramp_from + 0.25 * length:.9g}",
+                        f"meas tran {charge}_total integ vin_current from={ramp_from:.9g} to=$&{charge}_at",
+                        f"let {charge}_from = {ramp_from:.9g}",
+                        f"print {charge}_at {charge}_linear {charge}_total {charge}_from"]
     control[2] = control[2].format(end=f"{t + 0.5e-6:.9g}")
     source = "vin_source_pwl vin_source 0 pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in points) + ")"
-    names = ["wake_delay_us", "vth_hi_v", "vth_lo_v"] + [f"td_{edge}_m{code + 1}_ns" for code in CODES for edge in ("hi", "lo")]
+    names = ["wake_delay_us", "vth_hi_v", "vth_lo_v"]
+    for code in CODES:
+        for edge in ("hi", "lo"):
+            names += [f"td_{edge}_m{code + 1}_ns"] + [f"qc_{edge}_m{code + 1}_{part}" for part in CHARGE_PARTS]
     return compose(setting, "model_window", [source] + control + [".endc"]), names
 
 
-def mim_line(netlist):
-    """The one cap_mim_m3_1 of cmult, as the netlist places it, on the nodes mtop and 0."""
+def mirror_deck(setting):
+    """Out2's gain against Out1 and its current into the held top plate at every code, each at that code's capacitor current."""
+    control = [".control"]
+    names = []
+    for code in CODES:
+        control += [f"alterparam b{bit} = {code >> bit & 1}" for bit in range(4)]
+        swing = setting["ib"] / (code + 1)
+        control += ["reset", f"dc iinject {-swing:.6g} {swing:.6g} {swing:.6g}",
+                    "let out2 = i(vtop)",
+                    f"let out2_k{code}_low = out2[0]",
+                    f"let out2_k{code}_zero = out2[1]",
+                    f"let out2_k{code}_high = out2[2]",
+                    f"let out2_k{code}_swing = {swing:.6g}",
+                    f"print out2_k{code}_low out2_k{code}_zero out2_k{code}_high out2_k{code}_swing"]
+        names += [f"out2_k{code}_{point}" for point in MIRROR_POINTS]
+    return compose(setting, "model_mirror", control + [".endc"]), names
+
+
+def cmult_block(netlist):
     text = Path(netlist).read_text().replace("\n+", " ")
     block = re.search(r"(?ims)^\.subckt\s+cmult\s.*?^\.ends", text)
     if not block:
         raise BenchError("the netlist has no cmult")
-    mims = [line.split() for line in block.group(0).split("\n") if "sky130_fd_pr__cap_mim_m3_1" in line.split()]
+    return [line.split() for line in block.group(0).split("\n")]
+
+
+def mim_line(netlist):
+    """The one cap_mim_m3_1 of cmult, as the netlist places it, on the nodes mtop and 0."""
+    mims = [words for words in cmult_block(netlist) if "sky130_fd_pr__cap_mim_m3_1" in words]
     if len(mims) != 1:
         raise BenchError(f"cmult holds {len(mims)} cap_mim_m3_1, not one")
     words = mims[0]
@@ -131,10 +168,20 @@ def mim_line(netlist):
     return " ".join(["xmim", "mtop", "0"] + words[where:])
 
 
+def wiring_lines(netlist):
+    """The extracted capacitors between the plates, vin and x, on the nodes wtop and 0."""
+    lines = []
+    for words in cmult_block(netlist):
+        if len(words) >= 4 and words[0][0] in "cC" and {words[1].lower(), words[2].lower()} == {"vin", "x"}:
+            lines.append(" ".join([f"cwiring{len(lines)}", "wtop", "0"] + words[3:]))
+    return lines
+
+
 def vin_deck(setting):
-    """Impedance of the loaded top plate at K = 0 to 15, and Cplaced alone."""
-    control = ["vmim mtop 0 dc 0.5 ac 1", mim_line(setting["netlist"]), ".control"]
-    names = ["cplaced_pf"]
+    """Impedance of the loaded top plate at K = 0 to 15, Cplaced alone and the wiring between the plates."""
+    control = ["vmim mtop 0 dc 0.5 ac 1", mim_line(setting["netlist"]),
+               "vwiring wtop 0 dc 0.5 ac 1", *wiring_lines(setting["netlist"]), ".control"]
+    names = ["cplaced_pf", "cwiring_pf"]
     for code in range(16):
         control += [f"alterparam b{bit} = {code >> bit & 1}" for bit in range(4)]
         control += ["reset", f"ac dec 20 {RS_BAND[0]:g} {RS_BAND[1]:g}",
@@ -145,8 +192,33 @@ def vin_deck(setting):
         names += [f"rs_k{code}_kohm", f"ceq_k{code}_pf"]
         if code == 0:
             control += ["let cplaced_pf = real(abs(imag(i(vmim))[0])*1e12/(2*pi*frequency[0]))",
-                        "print cplaced_pf"]
+                        "let cwiring_pf = real(abs(imag(i(vwiring))[0])*1e12/(2*pi*frequency[0]))",
+                        "print cplaced_pf cwiring_pf"]
     return compose(setting, "model_vin", control + [".endc"]), names
+
+
+def mirror_figures(code, low, zero, high, swing):
+    """Out2's gain against Out1 and its current into vin with no capacitor current, from Out2's current
+    into the held vin at -swing, 0 and +swing injected into x."""
+    if swing <= 0:
+        raise BenchError(f"K = {code}: no injected current")
+    gain = -(high - low) / (2 * swing)
+    if not 0.5 < gain / code < 2:
+        raise BenchError(f"Out2 gives {gain:.4g} against Out1 at K = {code}, outside the sense of a mirror")
+    return gain, zero
+
+
+def comparator_charge(edge, at, linear, total, start):
+    """Charge that a comparator takes from vin beyond its linear load, from the start of a ramp to the
+    crossing of its tap, counted as the charge the ramp's current must bring (positive when it slows vin)."""
+    if edge not in ("hi", "lo"):
+        raise BenchError(f"no comparator {edge}")
+    if not at > start:
+        raise BenchError(f"comparator_{edge}: the crossing at {at:.6g} s is not after the ramp's start at {start:.6g} s")
+    if linear == 0 or (linear > 0) != (edge == "hi"):
+        raise BenchError(f"comparator_{edge}: the ramp's current {linear:.4g} A runs the wrong way")
+    excess = total - linear * (at - start)
+    return excess if edge == "hi" else -excess
 
 
 def extract(setting, together=True):
@@ -155,8 +227,7 @@ def extract(setting, together=True):
     folder.mkdir(parents=True, exist_ok=True)
     window, window_names = window_deck(setting)
     vin, vin_names = vin_deck(setting)
-    mirror = compose(setting, "model_mirror")
-    mirror_names = [f"unit_gain_g{group}" for group in GROUPS]
+    mirror, mirror_names = mirror_deck(setting)
     ramp = compose(setting, "model_ramp")
     waiting = [(vin, vin_names, start(setting, vin))]
     if together:
@@ -173,12 +244,14 @@ def extract(setting, together=True):
         for _, _, process in waiting:
             if process.poll() is None:
                 process.kill()
-    for group in GROUPS:
-        gain = figures[f"unit_gain_g{group}"]
-        if not 0.5 < -gain < 2:
-            raise BenchError(f"Out2 group {group} gives {gain:.4g} per unit against Out1, outside the sense of a mirror")
-        figures[f"unit_gain_g{group}"] = -gain
-    figures["cvin_pf"] = figures["ceq_k0_pf"] - figures["cplaced_pf"]
+    for code in CODES:
+        gain, current = mirror_figures(code, *(figures[f"out2_k{code}_{point}"] for point in MIRROR_POINTS))
+        figures[f"out2_gain_k{code}"] = gain
+        figures[f"out2_offset_k{code}_na"] = current * 1e9
+        for edge in ("hi", "lo"):
+            name = f"qc_{edge}_m{code + 1}"
+            figures[f"{name}_fc"] = comparator_charge(edge, *(figures[f"{name}_{part}"] for part in CHARGE_PARTS)) * 1e15
+    figures["cvin_pf"] = figures["ceq_k0_pf"] - figures["cplaced_pf"] - figures["cwiring_pf"]
     return figures
 
 
@@ -193,6 +266,7 @@ def include(setting, figures):
         return lines
 
     delay = lambda edge: lambda code: figures[f"td_{edge}_m{max(code, 1) + 1}_ns"]
+    charge = lambda edge: lambda code: figures[f"qc_{edge}_m{max(code, 1) + 1}_fc"]
     text = [f"    localparam real IB_EXTRACTED = {setting['ib']:.6e};",
             f"    localparam real VREF_EXTRACTED = {setting['vref']:.6e};",
             f"    localparam real WAKE_DELAY = {figures['wake_delay_us'] * 1e-6:.6e};",
@@ -201,15 +275,24 @@ def include(setting, figures):
             f"    localparam real SOURCE_CURRENT = {figures['source_ua'] * 1e-6:.6e};",
             f"    localparam real SINK_CURRENT = {figures['sink_ua'] * 1e-6:.6e};",
             f"    localparam real CPLACED = {figures['cplaced_pf'] * 1e-12:.6e};",
+            f"    localparam real CWIRING = {figures['cwiring_pf'] * 1e-12:.6e};",
             f"    localparam real CVIN = {figures['cvin_pf'] * 1e-12:.6e};",
-            *[f"    localparam real UNIT_GAIN_{group} = {figures[f'unit_gain_g{group}']:.6e};" for group in GROUPS],
+            "",
+            # K = 0 disables Out2
+            *table("out2_gain", 1, lambda code: figures[f"out2_gain_k{code}"] if code else 0.0),
+            "",
+            *table("out2_current", 1e-9, lambda code: figures[f"out2_offset_k{code}_na"] if code else 0.0),
             "",
             *table("series_resistance", 1e3, lambda code: figures[f"rs_k{code}_kohm"]),
             "",
-            # K = 0 is outside the specification, so it takes the delays measured at K = 1
+            # K = 0 is outside the specification, so it takes the delays and charges measured at K = 1
             *table("delay_high", 1e-9, delay("hi")),
             "",
             *table("delay_low", 1e-9, delay("lo")),
+            "",
+            *table("charge_high", 1e-15, charge("hi")),
+            "",
+            *table("charge_low", 1e-15, charge("lo")),
             "",
             f"    localparam logic [5:0] TRIM_RESET = 6'd{TRIM_RESET};",
             "",
@@ -256,7 +339,8 @@ def main():
     current = 2 / (1 / figures["source_ua"] + 1 / figures["sink_ua"]) * 1e-6
     line = 2 * figures["cplaced_pf"] * 1e-12 * swing / current
     for name in ("cplaced_pf", "cvin_pf", "rs_k1_kohm", "rs_k15_kohm", "td_hi_m2_ns", "td_lo_m2_ns",
-                 "td_hi_m16_ns", "td_lo_m16_ns", "source_ua", "sink_ua", "wake_delay_us", *[f"unit_gain_g{g}" for g in GROUPS]):
+                 "td_hi_m16_ns", "td_lo_m16_ns", "source_ua", "sink_ua", "wake_delay_us", "cwiring_pf",
+                 "out2_gain_k1", "out2_gain_k15", "out2_offset_k1_na", "out2_offset_k15_na"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"window_mv = {swing * 1e3:.6g}")
     for m, period in sorted(periods.items()):

@@ -1,4 +1,4 @@
-GATMO model parameters: Out2 to Out1 gain of each Out2 group, with the core loop closed at x
+GATMO model parameters: Out2 to Out1 gain and Out2's standing current into vin at every code, with the core loop closed at x
 
 * CONTROLS
 .param b0=0 b1=0 b2=0 b3=0 inject=0
@@ -39,35 +39,3 @@ xotan vdd 0 vdn dn2 vcn isnk on onb cascode_ota_n
 xotap vdd 0 dp2 vcp isnk isrc on onb cascode_ota_p
 iinject 0 x {inject}
 vtop vin 0 0.5
-
-.control
-foreach group 1 2 4 8
-  alterparam b0 = 0
-  alterparam b1 = 0
-  alterparam b2 = 0
-  alterparam b3 = 0
-  if $group = 1
-    alterparam b0 = 1
-  end
-  if $group = 2
-    alterparam b1 = 1
-  end
-  if $group = 4
-    alterparam b2 = 1
-  end
-  if $group = 8
-    alterparam b3 = 1
-  end
-  * the capacitor's current on a ramp at M = group + 1
-  let swing = @isrc_ref[dc]/(2*($group + 1))
-  let low = -swing
-  let step = swing
-  reset
-  dc iinject $&low $&swing $&step
-  let out2 = i(vtop)
-  let gain = (out2[2] - out2[0])/(2*swing)
-  let unit_gain_g$group = gain/$group
-  let x_offset_mv_g$group = (v(x)[1] - v(ref)[1])*1e3
-  print unit_gain_g$group x_offset_mv_g$group
-end
-.endc

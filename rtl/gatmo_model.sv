@@ -10,23 +10,23 @@ module gatmo_model (
     output logic       clk_out
 );
 
-    // The bench writes this file for its corner: thresholds, currents, capacitances, the Out2 gain of
-    // each group, for every code Rs and the two comparator delays on that code's ramp, and the trim
-    // DAC's current at every trim code over its current at the reset code.
+    // The bench writes this file for its corner: thresholds, currents, capacitances, for every code
+    // Out2's gain and standing current, Rs and the two comparator delays on that code's ramp, and the
+    // trim DAC's current at every trim code over its current at the reset code.
 `include "gatmo_model_params.svh"
 
     // EQUATIONS
+    // The wiring between the plates is multiplied with Cplaced. The groups' gains do not add up,
+    // because a unit's standing current follows 1/M, so Out2's gain is taken at each code.
     function automatic real capacitance(input logic [3:0] code);
-        real out2_gain;
-        out2_gain = code[0] * 1 * UNIT_GAIN_1 + code[1] * 2 * UNIT_GAIN_2
-                  + code[2] * 4 * UNIT_GAIN_4 + code[3] * 8 * UNIT_GAIN_8;
-        capacitance = CPLACED * (1.0 + out2_gain) + CVIN;
+        capacitance = (CPLACED + CWIRING) * (1.0 + out2_gain(code)) + CVIN;
     endfunction
 
     // The ramp currents follow ib and the trim. Rs is 1/G of a loop biased from the same trimmed
     // current in weak inversion, so it follows their inverse, and the taps follow vref.
     real scale;
     real source, sink, resistance, ceq;
+    real charging, discharging;  // capacitor currents, with Out2's standing current into vin
     real high_turn, low_turn;  // capacitor voltage where each ramp reverses
     real start_level, up_time, down_time;
 
@@ -37,14 +37,20 @@ module gatmo_model (
         sink = SINK_CURRENT * scale;
         resistance = series_resistance(code) / scale;
         ceq = capacitance(code);
+        charging = source + out2_current(code) * scale;
+        discharging = sink - out2_current(code) * scale;
 
         // vin = vc + i Rs, so each comparator trips with vc short of its tap by i Rs, and vc runs on
-        // through the comparator's delay before the current turns
-        high_turn = THRESHOLD_HIGH * vref / VREF_EXTRACTED - source * resistance + source * delay_high(code) / ceq;
-        low_turn = THRESHOLD_LOW * vref / VREF_EXTRACTED + sink * resistance - sink * delay_low(code) / ceq;
+        // through the comparator's delay before the current turns. Each comparator also takes charge
+        // from vin on the last millivolts before its tap and gives it back after the turn, so the
+        // current carries it both ways and the turn moves out by that charge over ceq.
+        high_turn = THRESHOLD_HIGH * vref / VREF_EXTRACTED - charging * resistance + charging * delay_high(code) / ceq
+                  + charge_high(code) / ceq;
+        low_turn = THRESHOLD_LOW * vref / VREF_EXTRACTED + discharging * resistance - discharging * delay_low(code) / ceq
+                 - charge_low(code) / ceq;
 
-        rising = ceq * (high_turn - level) / source;
-        falling = ceq * (high_turn - low_turn) / sink;
+        rising = ceq * (high_turn - level) / charging;
+        falling = ceq * (high_turn - low_turn) / discharging;
         level = low_turn;
     endtask
 

@@ -15,10 +15,12 @@ from agreement import errors  # noqa: E402
 def ideal_figures(**changes):
     """Block figures of an ideal macro, whose period is exactly 2 Cplaced M dV/IB = M x 8 us."""
     figures = {"wake_delay_us": 9.0, "vth_hi_v": 0.7, "vth_lo_v": 0.3, "source_ua": 0.5, "sink_ua": 0.5,
-               "cplaced_pf": 5.0, "cvin_pf": 0.0}
-    figures.update({f"unit_gain_g{group}": 1.0 for group in model.GROUPS})
+               "cplaced_pf": 5.0, "cwiring_pf": 0.0, "cvin_pf": 0.0}
+    figures.update({f"out2_gain_k{code}": float(code) for code in model.CODES})
+    figures.update({f"out2_offset_k{code}_na": 0.0 for code in model.CODES})
     figures.update({f"rs_k{code}_kohm": 0.0 for code in range(16)})
-    figures.update({f"td_{edge}_m{m}_ns": 0.0 for edge in ("hi", "lo") for m in range(2, 17)})
+    figures.update({f"{name}_{edge}_m{m}_{unit}": 0.0 for name, unit in (("td", "ns"), ("qc", "fc"))
+                    for edge in ("hi", "lo") for m in range(2, 17)})
     figures.update(changes)
     return figures
 
@@ -50,6 +52,49 @@ class Agreement(unittest.TestCase):
             errors({2: 16e-6}, {2: 16e-6, 16: 128e-6})
         with self.assertRaises(model.BenchError):
             errors({2: 16e-6, 16: 128e-6}, {2: 16e-6, 16: 0.0})
+
+
+class Mirror(unittest.TestCase):
+    def test_gain_and_standing_current(self):
+        gain, current = model.mirror_figures(15, 1.5e-6 + 20e-9, 20e-9, -1.5e-6 + 20e-9, 1e-7)
+        self.assertAlmostEqual(gain, 15.0)
+        self.assertAlmostEqual(current, 20e-9)
+
+    def test_swapped_ends_half_swing_or_no_swing_fail(self):
+        for case in ((-1.5e-6, 0.0, 1.5e-6, 1e-7), (1.5e-6, 0.0, -1.5e-6, 0.5e-7), (1.5e-6, 0.0, -1.5e-6, 0.0)):
+            with self.subTest(case=case), self.assertRaises(model.BenchError):
+                model.mirror_figures(15, *case)
+
+
+class ComparatorCharge(unittest.TestCase):
+    def test_excess_over_the_linear_load_on_both_taps(self):
+        # 10 nA of linear load over 1 us is 10 fC, so 12 fC in all leaves 2 fC, slowing vin on either ramp
+        self.assertAlmostEqual(model.comparator_charge("hi", 3e-6, 10e-9, 12e-15, 2e-6), 2e-15, delta=1e-20)
+        self.assertAlmostEqual(model.comparator_charge("lo", 3e-6, -10e-9, -12e-15, 2e-6), 2e-15, delta=1e-20)
+        self.assertAlmostEqual(model.comparator_charge("hi", 3e-6, 10e-9, 9e-15, 2e-6), -1e-15, delta=1e-20)
+
+    def test_wrong_direction_order_or_edge_fails(self):
+        for case in (("hi", 3e-6, -10e-9, -12e-15, 2e-6), ("lo", 3e-6, 10e-9, 12e-15, 2e-6),
+                     ("hi", 2e-6, 10e-9, 12e-15, 3e-6), ("mid", 3e-6, 10e-9, 12e-15, 2e-6)):
+            with self.subTest(case=case), self.assertRaises(model.BenchError):
+                model.comparator_charge(*case)
+
+
+class Wiring(unittest.TestCase):
+    def test_only_capacitors_between_the_plates(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder) / "cells.spice"
+            netlist.write_text(".subckt cmult vdd vss vin\nC1 vin x 29f\nC2 x\n+ vin 1e-15\nC3 vin vss 5f\n"
+                               "C4 vinb x 3f\nX9 vin x sky130_fd_pr__cap_mim_m3_1 w=50 l=50\n.ends\n"
+                               ".subckt other vin x\nC5 vin x 7f\n.ends\n")
+            self.assertEqual(model.wiring_lines(netlist), ["cwiring0 wtop 0 29f", "cwiring1 wtop 0 1e-15"])
+
+    def test_netlist_without_cmult_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder) / "cells.spice"
+            netlist.write_text(".subckt other vin x\nC5 vin x 7f\n.ends\n")
+            with self.assertRaises(model.BenchError):
+                model.wiring_lines(netlist)
 
 
 class Logs(unittest.TestCase):
@@ -89,8 +134,21 @@ class Equation(unittest.TestCase):
         delays = {f"td_{edge}_m{m}_ns": 100.0 for edge in ("hi", "lo") for m in range(2, 17)}
         periods = self.periods(ideal_figures(**delays))
         self.assertAlmostEqual(periods[16], 128e-6 + 0.4e-6, delta=1e-11)
-        periods = self.periods(ideal_figures(unit_gain_g8=0.5))
-        self.assertAlmostEqual(periods[9], 40e-6, delta=1e-11)
+        periods = self.periods(ideal_figures(out2_gain_k8=3.5))
+        self.assertAlmostEqual(periods[9], 36e-6, delta=1e-11)
+
+    def test_wiring_standing_current_and_comparator_charge(self):
+        # wiring between the plates is multiplied with Cplaced: 5.05 pF x 2 at M = 2
+        periods = self.periods(ideal_figures(cwiring_pf=0.05))
+        self.assertAlmostEqual(periods[2], 16.16e-6, delta=1e-11)
+        # 50 nA from Out2 into vin: 8 us x 0.5/0.55 up and 8 us x 0.5/0.45 down at M = 16
+        periods = self.periods(ideal_figures(out2_offset_k15_na=50.0))
+        self.assertAlmostEqual(periods[16], 32e-6 / 0.55 + 32e-6 / 0.45, delta=1e-11)
+        # 10 fC at each tap, carried both ways by 0.5 uA: 4 x 20 ns
+        charges = {f"qc_{edge}_m2_fc": 10.0 for edge in ("hi", "lo")}
+        periods = self.periods(ideal_figures(**charges))
+        self.assertAlmostEqual(periods[2], 16.08e-6, delta=1e-11)
+        self.assertAlmostEqual(periods[3], 24e-6, delta=1e-11)
 
 
 if __name__ == "__main__":

@@ -138,3 +138,11 @@ The Gm loop is weakest at K = 15, where each master share and each output unit c
 **Ready on a supply ramp (rows poweron_first_m2, poweron_first_m16).** With vdd ramped from 0 V in 10 us and en high throughout, ready followed the supply up, clk_out rose with vdd, and the first period read 78 to 80% short at M = 2 and 98% at M = 16 at tt, ss_cold and ff_hot (extracted cmult, second build). Cause: the wake capacitor ran from vss to ramp and was precharged to vdd only while on was low, so on a supply ramp with en already high it started at 0 V, which reads as a finished wake. Fix: the capacitor stands between vdd and ramp (a 14/20 pfet in accumulation, gate on vdd), empty in power-down and at power-on alike, so the copy must always charge it in full; the wake is 9.9 to 10.6 us and the first period on the ramp is within 1.8% of the settled one. A pfet mirror charging a capacitor to vss up from 0 V also mended the ramp, but cutting the mirror at ready disturbed i_wake and moved settle_us to 10 us, so it was dropped.
 
 **Impedance phase read short of the band edges.** The zin bench took the largest phase error over its AC points (20 a decade from 500 Hz), and the points nearest the band's top edge are 56.2 kHz at M = 2 and 7.08 kHz at M = 16, where the error is still rising. At tt on the extracted core, with the top plate at 0.5 V, it read 2.83 and 3.44 deg against 3.13 and 3.77 deg at the edges. The bench now also reads the error at both edges of each band, by interpolation, and takes the worst. Every corner moved by up to 0.32 deg (3.89 deg at M = 16, tt), against the 10 deg of rows phase_m2 and phase_m16.
+
+## Model
+
+**Model short at M = 2 and long at M = 16 (row model_agreement).** The agreement bench of commit 0e4cf75 read the model 0.73, 0.39 and 0.73% short of the transistors at M = 2 and 1.60, 0.54 and 0.38% long at M = 16 (tt, ss_cold, ff_hot, extracted cmult). A copy of the agreement deck with zero-volt probes on the ramp's output and on Cplaced gave the capacitance on vin from the mid-ramp slopes and the ramp's current. At M = 16 and tt the mean of the up and down slopes gives 84.3 pF against the model's 85.7 pF, and the up and down slopes differ by 5% at tt, 19% at ss_cold and 23% at ff_hot. Cause: three terms were missing. The gains of the Out2 groups, each measured alone at its own code, add up to 16.01 at K = 15, while the whole code measured at once gives 15.62, because a unit's standing current follows 1/M. The extraction holds 29 fF of wiring between vin and x, which is multiplied with Cplaced but was counted once, in the capacitance on vin. Out2's standing current into vin at K = 15 (12.8, -47.2 and 55.1 nA) speeds one ramp and slows the other, which lengthens the period by about (I/IB)^2, 0.9% at ss_cold and 1.2% at ff_hot. Fix: the out_mirror run now measures the gain and the standing current at every code, at that code's capacitor current, and the AC run measures the wiring between the plates with Cplaced, so the model multiplies both.
+
+**AC capacitance as the model's Ceq.** The AC run's capacitance at 1 kHz matches the ramps at K = 15 (84.28 against 84.3 pF at tt) but reads 10.57 pF at K = 1, 2.1% above the 10.35 pF of the ramps, so it was not taken as the model's capacitance. The model keeps Cplaced and the wiring times Out2's DC gain, plus the capacitance on vin at K = 0.
+
+**Residue at M = 2.** With the terms above the model still reads about 0.35% short at M = 2 at tt and ff_hot. Of that, the ramp's mean current over a half period in the macro is 0.10 to 0.17% below the held-vin figures of the ramp run (22 ns at tt) and is not modelled. The other candidates measure small at M = 2 and tt: the comparator delays on the real ramp agree with the window run within 1.1 ns, the steering switches put 1.0 and 1.8 fC into vin at the two turns (1.6 ns net), and the reversal transient settles within 15% of a ramp, with a step between the settled lines of 13.4 and 13.8 mV against the model's 13.7 mV.
