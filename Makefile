@@ -21,9 +21,12 @@ $(BENCHES): layout
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/sim/logic
 
-# The model's parameters at each corner for the self-test's testbench, from the model bench
+# The model's parameters at each corner for the self-test's testbench, from the model bench. A row
+# that misses its limit still leaves valid parameters, so the files are written and the verdict stays
+# in the output; a bench that fails leaves no file and stops the target.
 tb_params: layout
-	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0 -j $(JOBS) --out build/sim/tb_params
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0 -j $(JOBS) --out build/sim/tb_params \
+	  || echo "tb_params: the model bench reported a miss, see above"
 	for corner in $(MODEL_CORNERS); do \
 	  test -s build/sim/tb_params/spec/model/$$corner/gatmo_model_params.svh || exit 1; \
 	  mkdir -p tb/corners/$$corner; \
