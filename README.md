@@ -123,30 +123,45 @@ cmult is drawn by layout/cmult.tcl on the kit's device generators (16,800 um2, d
 KLayout and Magic DRC are clean and Netgen LVS matches (`signoff run signoff/cmult.toml`).
 
 Rows still open, with their best figures and reasons, are listed in `signoff/pending`. The attempts
-behind each open row are in doc/failures.md, and the review cases in doc/design_review.rst. The two
-open rows, supply_step and x_overshoot, carry three records each in out_of_reach in
+behind each open row are in doc/failures.md, and the review cases in doc/design_review.rst. period_linearity is open
+at ss_cold (see Model). The two rows supply_step and x_overshoot, carry three records each in out_of_reach in
 signoff/gatmo.toml: they are run and printed on every run, and may stand open at a release.
 
 ## Model
 
 rtl/gatmo_model.sv is a real-number model of the macro for the chip's simulations, with the
 macro's ports (en, k[3:0], clk_out, and ib and vref as reals). Each half period follows the
-capacitor voltage through Cplaced·(1 + the Out2 gain of each enabled group) + the capacitance on
-vin, with the reversal step I·Rs and the comparator overshoot at each threshold. Its parameters
-come from block runs at the same corner, made by the `model` and `agreement` benches on every run:
-Rs and the capacitance on vin from an AC run of the loaded top plate, the gain per unit of each
-Out2 group from an out_mirror run, the comparator delays on each code's ramp, the ladder's
-thresholds, the wake delay and the ramp's two currents.
+capacitor voltage through (Cplaced + the wiring between the plates)·(1 + Out2's gain at the code) +
+the capacitance on vin. The ramp's current is joined by Out2's standing current into vin, which
+speeds one ramp and slows the other. Each turn carries the reversal step I·Rs, the comparator
+overshoot and the charge that the comparator takes from vin just before it trips, which the ramp
+carries back after the turn. Its parameters come from block runs at the same corner, made by the
+`model` and `agreement` benches on every run:
+
+| Parameter | Block run |
+|---|---|
+| Rs, the capacitance on vin, Cplaced and the wiring between the plates | AC run of the loaded top plate |
+| Out2's gain and standing current into vin at every code | out_mirror run at the code's capacitor current |
+| comparator delays and charges on each code's ramp, ladder taps, wake delay | window run |
+| source and sink currents | ramp run across the window |
 
 | Figure (model) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 3.25 | 3.81 | 2.58 |
-| model against transistors, worst of M = 2 and 16 (%) | 2 | 1.60 | 0.54 | 0.73 |
+| worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 3.77 | **5.65** | 3.33 |
+| model against transistors at M = 2 (%) | | 0.37 | 0.05 | 0.35 |
+| model against transistors at M = 16 (%) | | 0.09 | 0.01 | 0.28 |
+| model against transistors, worst of M = 2 and 16 (%) | 2 | 0.37 | 0.05 | 0.35 |
 
-The figures are from the `model` and `agreement` benches of the CI run at each corner, with cmult
-extracted. The model still reads M = 2 short of the transistors at tt, by 1.6% now, and the term
-behind it is not found yet. The planted fault tests/faults/out_mirror_short_unit.patch (group 8
-one unit short) moves the model's linearity to 7.8 to 9.2%.
+The deviation is from the `model` bench of `make tb_params` and the agreement from the `agreement`
+bench, each at every corner with cmult extracted, on the circuits of the CI run of commit 84d29a9.
+Against that CI run (1.60, 0.54 and 0.73%), three terms were added. The Out2 groups' gains do not add up, because
+a unit's standing current follows 1/M (16.01 summed against 15.62 measured at K = 15, tt), the 29 fF
+of extracted wiring between vin and x is multiplied with Cplaced, and Out2's standing current at
+K = 15 (12.8, -47.2 and 55.1 nA) lengthens the period at ss_cold and ff_hot by about 1%. The
+comparators' charge adds 0.07% at M = 2. The model is still 0.3 to 0.4% short at M = 2 at tt and
+ff_hot, and doc/failures.md lists what was measured for it. Code 8 at ss_cold lies 5.65% above the
+line, from group 8's gain and Out2's standing current at that code, and a transistor run at that
+code agrees with the model within 0.06%, so the row is on the pending list.
 
 ## Self-test
 

@@ -139,8 +139,13 @@ corner, with cmult extracted, on every run of the `model` and `agreement` benche
 
 | Model figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 3.25 | 3.81 | 2.58 | model |
-| model against transistors, worst of M = 2 and 16 (%) | 2 | 1.60 | 0.54 | 0.73 | agreement |
+| worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 3.77 | **5.65** | 3.33 | model |
+| model against transistors, worst of M = 2 and 16 (%) | 2 | 0.37 | 0.05 | 0.35 | agreement |
+
+These figures are from `make tb_params` (model) and from `signoff sim signoff/gatmo.toml agreement`
+at each corner, on the netlists of the CI run of commit 84d29a9. The model's periods in the table
+of periods against code above predate the model's Out2 gain at each code, wiring between the plates,
+Out2 standing current and comparator charge.
 
 ![Multiplier impedance phase](zin_phase.png)
 

@@ -146,3 +146,5 @@ The Gm loop is weakest at K = 15, where each master share and each output unit c
 **AC capacitance as the model's Ceq.** The AC run's capacitance at 1 kHz matches the ramps at K = 15 (84.28 against 84.3 pF at tt) but reads 10.57 pF at K = 1, 2.1% above the 10.35 pF of the ramps, so it was not taken as the model's capacitance. The model keeps Cplaced and the wiring times Out2's DC gain, plus the capacitance on vin at K = 0.
 
 **Residue at M = 2.** With the terms above the model still reads about 0.35% short at M = 2 at tt and ff_hot. Of that, the ramp's mean current over a half period in the macro is 0.10 to 0.17% below the held-vin figures of the ramp run (22 ns at tt) and is not modelled. The other candidates measure small at M = 2 and tt: the comparator delays on the real ramp agree with the window run within 1.1 ns, the steering switches put 1.0 and 1.8 fC into vin at the two turns (1.6 ns net), and the reversal transient settles within 15% of a ramp, with a step between the settled lines of 13.4 and 13.8 mV against the model's 13.7 mV.
+
+**Code 8 off the line at ss_cold (row period_linearity).** With Out2's standing current and the wiring between the plates in the model, its period at M = 9 reads 5.65% above 2·Cplaced·M·dV/IB at ss_cold, against 3.81% before (3.77% at tt and 3.33% at ff_hot now). A transistor run of the macro at K = 8 and ss_cold (extracted cmult, third and fourth rising edges) gives 86.80 us against the model's 86.85 us, so the model is right and the macro misses the line. Cause: group 8 alone has a gain of 8.56, and Out2 puts -58 nA into vin at that code, which adds 1.4% through (I/IB)^2 on top of the 0.6% of the wiring. Not fixed: the standing current at the single-group codes is a circuit matter, and the row stands on the pending list.
