@@ -124,7 +124,7 @@ KLayout and Magic DRC are clean and Netgen LVS matches (`signoff run signoff/cmu
 
 Rows still open, with their best figures and reasons, are listed in `signoff/pending`. The attempts
 behind each open row are in doc/failures.md, and the review cases in doc/design_review.rst. period_linearity is open
-at ss_cold (see Model). The two rows supply_step and x_overshoot, carry three records each in out_of_reach in
+at ss_cold (see Model). The rows supply_step and x_overshoot carry three records each in out_of_reach in
 signoff/gatmo.toml: they are run and printed on every run, and may stand open at a release.
 
 ## Model
