@@ -12,8 +12,9 @@ SETTLE = 1.5e-6  # hold before each comparator ramp, as the comparator rests thr
 VIN_RESISTANCE = 1e3  # rvin of model_window.sp
 CHARGE_PARTS = ("at", "linear", "total", "from")
 MIRROR_POINTS = ("low", "zero", "high", "swing")
-TRIM_RESET = 27
-TRIM_BASE = 91  # DAC base units; the code adds its units to these
+TRIM_RESET = 29
+TRIM_CODES = range(64)
+TRIM_LINE = re.compile(r"^trim code (\d+): (\S+) A$", re.M)
 RS_BAND = (1e3, 300e3)  # Rs is the least real part of the impedance here, clear of the leak and the loop
 MODEL_SOURCES = (ROOT / "rtl/gatmo_model.sv", ROOT / "benches/model_codes.sv")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|^\s*meas\b.*\bfailed", re.I | re.M)
@@ -221,6 +222,27 @@ def comparator_charge(edge, at, linear, total, start):
     return excess if edge == "hi" else -excess
 
 
+def trim_currents(text):
+    """The trim DAC bench's current at every code, from its log, by code."""
+    currents = {}
+    for code, value in TRIM_LINE.findall(text):
+        try:
+            currents[int(code)] = float(value)
+        except ValueError:
+            raise BenchError(f"trim code {code}: {value} is not a current")
+    if sorted(currents) != list(TRIM_CODES) or min(currents.values()) <= 0:
+        raise BenchError(f"the trim DAC bench gave {len(currents)} positive currents, not one for each of 64 codes")
+    return currents
+
+
+def trim_factors(setting):
+    """Current at every trim code over the reset code's, from the trim DAC's block bench."""
+    deck = compose(setting, "trimdac")
+    run(setting, deck, ["trim_step_max_pct"])
+    currents = trim_currents(deck.with_suffix(".log").read_text())
+    return {f"trim_factor_c{code}": currents[code] / currents[TRIM_RESET] for code in TRIM_CODES}
+
+
 def extract(setting, together=True):
     """Every model parameter at this corner, from four block runs, the first two side by side if together."""
     folder = setting["folder"]
@@ -240,6 +262,7 @@ def extract(setting, together=True):
             figures.update(run(setting, window, window_names))
         figures.update(run(setting, mirror, mirror_names))
         figures.update(run(setting, ramp, ["source_ua", "sink_ua"]))
+        figures.update(trim_factors(setting))
     finally:
         for _, _, process in waiting:
             if process.poll() is None:
@@ -297,7 +320,9 @@ def include(setting, figures):
             f"    localparam logic [5:0] TRIM_RESET = 6'd{TRIM_RESET};",
             "",
             "    function automatic real trim_factor(input logic [5:0] code);",
-            f"        trim_factor = ({TRIM_BASE}.0 + code) / {TRIM_BASE + TRIM_RESET}.0;",
+            "        case (code)",
+            *[f"            6'd{code}: trim_factor = {figures[f'trim_factor_c{code}']:.6e};" for code in TRIM_CODES],
+            "        endcase",
             "    endfunction"]
     path = setting["folder"] / "gatmo_model_params.svh"
     path.write_text("\n".join(text) + "\n")

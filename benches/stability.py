@@ -90,8 +90,8 @@ def opened_cmult(text):
     return text, ("schematic: " if hierarchical else "extracted: ") + "; ".join(done)
 
 
-def loop_run(folder, code):
-    """The five loops' margins with the trim code on the pins, or None with the reason printed."""
+def loop_run(folder, code, settings=()):
+    """The loops' margins with the trim code on the pins, or None with the reason printed."""
     pdk = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     deck = ["GATMO loop gains on cmult opened at five gates",
             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -100,8 +100,8 @@ def loop_run(folder, code):
             f'.include "{folder}/cmult_open.spice"',
             f'.include "{ROOT}/benches/supplies.spice"',
             f'.include "{ROOT}/benches/trim_pins.spice"',
-            f".param trim_code={code}",
             f'.include "{ROOT}/benches/stability_loops.spice"',
+            f".param trim_code={code}", *settings,
             ".end"]
     name = "run" if code == TRIM_RESET else f"run_code{code}"
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
@@ -114,10 +114,11 @@ def loop_run(folder, code):
     figures = {}
     for figure in FIGURES:
         found = re.findall(rf"^{figure}\s*=\s*(\S+)", text, re.M)
-        if found:
+        if found and float(found[-1]) < 180:
             figures[figure] = found[-1]
+    wanted = FIGURES[:1] if ".param loops=1" in settings else FIGURES
     errors = [line for line in text.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line)]
-    if done.returncode or errors or len(figures) != len(FIGURES):
+    if done.returncode or errors or sorted(figures) != sorted(wanted):
         print("\n".join(errors[:5]) or text[-2000:], file=sys.stderr)
         print(f"stability: trim code {code}: ngspice exit {done.returncode}, {len(figures)} of {len(FIGURES)} figures",
               file=sys.stderr)
@@ -130,7 +131,17 @@ def main():
     text, note = opened_cmult(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     (folder / "cmult_open.spice").write_text(text)
     print(f"stability: {note}")
-    runs = {code: loop_run(folder, code) for code in (TRIM_RESET, *TRIM_ENDS)}
+
+    # A mismatch seed reads the Gm loop alone, which its row needs; nominal devices read every loop
+    # at the reset code, and at the trim's ends at the binding codes K = 1 and 15
+    if "MC_MM_SWITCH=1" in Path(os.environ["SIGNOFF_HEADER"]).read_text().replace(" ", ""):
+        seed = loop_run(folder, TRIM_RESET, [".param loops=1"])
+        if seed is None:
+            return 1
+        print(f"pm_gm_deg = {seed['pm_gm_deg']}")
+        return 0
+    runs = {TRIM_RESET: loop_run(folder, TRIM_RESET)}
+    runs.update({code: loop_run(folder, code, [".param ends=1"]) for code in TRIM_ENDS})
     if any(figures is None for figures in runs.values()):
         return 1
     for figure in FIGURES:

@@ -10,6 +10,12 @@
 
 * CONTROLS
 .param code=1 ix=0
+
+* RUN
+* loops=1 reads the Gm loop alone (the mismatch seeds), and ends=1 fewer codes (the trim's ends).
+.param loops=3 ends=0
+.csparam loops={loops}
+.csparam ends={ends}
 ven ena 0 {vdd}
 vk0 k0a 0 {vdd*(code-2*floor(code/2))}
 vk1 k1a 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -71,9 +77,21 @@ let pm_ln = 180
 let pm_lp = 180
 let pm_cn = 180
 let pm_cp = 180
+set gm_codes = ( 1 2 4 6 8 15 )
+set follower_codes = ( 1 3 5 7 15 )
+set cascode_codes = ( 1 15 )
+if ends = 1
+  set gm_codes = ( 1 15 )
+  set follower_codes = ( 1 15 )
+  set cascode_codes = ( 15 )
+end
+if loops = 1
+  set follower_codes = ( )
+  set cascode_codes = ( )
+end
 
 * GM LOOP
-foreach k 1 2 4 6 8 15
+foreach k $gm_codes
   foreach dir 0 1 -1
     alterparam code = $k
     let ixv = $dir*@iref[dc]/($k + 1)
@@ -107,7 +125,7 @@ alterparam ix = 0
 
 * FOLLOWER LOOPS
 foreach side 1 2
-  foreach k 1 3 5 7 15
+  foreach k $follower_codes
     alterparam code = $k
     if $side = 1
       alterparam avn = 1
@@ -158,7 +176,7 @@ end
 
 * CASCODE LOOPS
 foreach side 1 2
-  foreach k 1 15
+  foreach k $cascode_codes
     alterparam code = $k
     if $side = 1
       alterparam acn = 1

@@ -11,7 +11,22 @@ Xdiode in in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 .ends
 
 .include "supplies.spice"
-.include "trim_pins.spice"
+
+* TRIM PINS
+* A swept code voltage sets each bit, which drives its pin through a standard-cell buffer.
+vcode code 0 29
+btr0 tr0a 0 v={vdd}*(floor((v(code) + 0.25)/1) - 2*floor((v(code) + 0.25)/2))
+xbtr0 tr0a 0 0 vddb vddb tr0 sky130_fd_sc_hd__buf_2
+btr1 tr1a 0 v={vdd}*(floor((v(code) + 0.25)/2) - 2*floor((v(code) + 0.25)/4))
+xbtr1 tr1a 0 0 vddb vddb tr1 sky130_fd_sc_hd__buf_2
+btr2 tr2a 0 v={vdd}*(floor((v(code) + 0.25)/4) - 2*floor((v(code) + 0.25)/8))
+xbtr2 tr2a 0 0 vddb vddb tr2 sky130_fd_sc_hd__buf_2
+btr3 tr3a 0 v={vdd}*(floor((v(code) + 0.25)/8) - 2*floor((v(code) + 0.25)/16))
+xbtr3 tr3a 0 0 vddb vddb tr3 sky130_fd_sc_hd__buf_2
+btr4 tr4a 0 v={vdd}*(floor((v(code) + 0.25)/16) - 2*floor((v(code) + 0.25)/32))
+xbtr4 tr4a 0 0 vddb vddb tr4 sky130_fd_sc_hd__buf_2
+btr5 tr5a 0 v={vdd}*(floor((v(code) + 0.25)/32) - 2*floor((v(code) + 0.25)/64))
+xbtr5 tr5a 0 0 vddb vddb tr5 sky130_fd_sc_hd__buf_2
 
 ven en 0 {vdd}
 xbias vdd 0 en ib on onb i_cmp_lo i_cmp_hi i_trim ngate ncas pcas i_wake bias
@@ -36,61 +51,29 @@ option reltol=1e-6
 
 * CODES
 * The ramp's source and sink move together, so their mean current stands for the period's current.
-* Every op makes a new plot, so the figures carried from code to code are shell variables.
-op
-let level = v(vdd)
-set level = "$&level"
-set previous = 0
-set step_max = 0
-set step_min = 100
-set wrong = 0
-set low = 0
-set high = 0
-set reset_current = 0
-set cmult_current = 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let bits = $code
-  foreach bit 0 1 2 3 4 5
-    let on_level = $level*(bits - 2*floor(bits/2))
-    alter vtr$bit dc = $&on_level
-    let bits = floor(bits/2)
-  end
-  op
-  let now = (i(vm_ramp_src) + i(vm_ramp_snk))/2
-  if $code eq 0
-    set low = "$&now"
-  end
-  if $code eq 29
-    set reset_current = "$&now"
-    let cmult_now = (i(vm_cmult_src) + i(vm_cmult_snk))/2
-    set cmult_current = "$&cmult_now"
-  end
-  if $code eq 63
-    set high = "$&now"
-  end
-  if $code gt 0
-    let step = 100*(now/$previous - 1)
-    if step gt $step_max
-      set step_max = "$&step"
-    end
-    if step lt $step_min
-      set step_min = "$&step"
-    end
-    if step le 0
-      let wrong = $wrong + 1
-      set wrong = "$&wrong"
+dc vcode 0 63 1
+let now = (i(vm_ramp_src) + i(vm_ramp_snk))/2
+let cmult_now = (i(vm_cmult_src) + i(vm_cmult_snk))/2
+let step = 100*(now[1,63]/now[0,62] - 1)
+let trim_step_max_pct = vecmax(step)
+let trim_step_min_pct = vecmin(step)
+let trim_nonmonotonic = 0
+let index = 0
+while index < 64
+  let current = now[index]
+  echo "trim code $&index: $&current A"
+  if index < 63
+    if step[index] le 0
+      let trim_nonmonotonic = trim_nonmonotonic + 1
     end
   end
-  set previous = "$&now"
+  let index = index + 1
 end
-
-let trim_step_max_pct = $step_max
-let trim_step_min_pct = $step_min
-let trim_nonmonotonic = $wrong
-let trim_lo_ratio = $low/$reset_current
-let trim_hi_ratio = $high/$reset_current
+let reset_current = now[29]
+let trim_lo_ratio = now[0]/reset_current
+let trim_hi_ratio = now[63]/reset_current
 let ib_bench = @iref[dc]
-let trim_reset_err_pct = 100*abs($reset_current/ib_bench - 1)
-let trim_cmult_err_pct = 100*abs($cmult_current/(2*ib_bench) - 1)
+let trim_reset_err_pct = 100*abs(reset_current/ib_bench - 1)
+let trim_cmult_err_pct = 100*abs(cmult_now[29]/(2*ib_bench) - 1)
 print trim_step_max_pct trim_step_min_pct trim_nonmonotonic trim_lo_ratio trim_hi_ratio trim_reset_err_pct trim_cmult_err_pct
 .endc

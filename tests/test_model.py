@@ -19,6 +19,7 @@ def ideal_figures(**changes):
     figures.update({f"out2_gain_k{code}": float(code) for code in model.CODES})
     figures.update({f"out2_offset_k{code}_na": 0.0 for code in model.CODES})
     figures.update({f"rs_k{code}_kohm": 0.0 for code in range(16)})
+    figures.update({f"trim_factor_c{code}": 1.0 for code in model.TRIM_CODES})
     figures.update({f"{name}_{edge}_m{m}_{unit}": 0.0 for name, unit in (("td", "ns"), ("qc", "fc"))
                     for edge in ("hi", "lo") for m in range(2, 17)})
     figures.update(changes)
@@ -113,6 +114,28 @@ class Logs(unittest.TestCase):
                            ("measure_failed.log", 0), ("one_value.log", 1)):
             with self.subTest(case=case, code=code), self.assertRaises(model.BenchError):
                 self.finished(case, ["a"], code)
+
+
+class TrimCurrents(unittest.TestCase):
+    @staticmethod
+    def log(currents):
+        return "".join(f"trim code {code}: {value:.6E} A\n" for code, value in currents.items())
+
+    def test_every_code_in_order_and_out_of_order(self):
+        currents = {code: 4e-7 * (1 + code / 64) for code in model.TRIM_CODES}
+        found = model.trim_currents("ngspice header\n" + self.log(currents))
+        self.assertAlmostEqual(found[63] / found[0], 127 / 64, places=5)
+        shuffled = dict(sorted(currents.items(), reverse=True))
+        self.assertEqual(model.trim_currents(self.log(shuffled)), found)
+
+    def test_missing_garbled_or_dead_codes_fail(self):
+        currents = {code: 5e-7 for code in model.TRIM_CODES}
+        short = dict(currents)
+        del short[40]
+        for text in (self.log(short), self.log(currents).replace("5.000000E-07 A\ntrim code 7", "5.0x0E-07 A\ntrim code 7"),
+                     self.log({**currents, 12: 0.0}), self.log({**currents, 12: -5e-7}), ""):
+            with self.assertRaises(model.BenchError):
+                model.trim_currents(text)
 
 
 class Equation(unittest.TestCase):

@@ -38,7 +38,16 @@ class Netlists(unittest.TestCase):
                 if name.startswith("."):
                     continue
                 with self.subTest(f"{path.name}: {words[0]}"):
-                    self.assertFalse(re.search(r"(?i)(^|\s)(m|mult)\s*=", card), "m= or mult= on a device")
+                    model_name = [word for word in words if "=" not in word][-1]
+                    multiple = re.search(r"(?i)(?:^|\s)m\s*=\s*(\S+)", card)
+                    share = re.search(r"(?i)(?:^|\s)mult\s*=\s*(\S+)", card)
+                    # A kit transistor may stand for a group of units with m, but only with mult equal to
+                    # it, since the kit divides each mismatch draw by sqrt(w l mult); an own block never
+                    # takes m
+                    if multiple or share:
+                        self.assertTrue(multiple and share and multiple.group(1) == share.group(1),
+                                        "m= without an equal mult=")
+                        self.assertIn("fet_01v8", model_name, "m= on something other than a kit transistor")
                     if name.startswith("c"):
                         self.assertTrue(name.startswith("cw_"), "a plain capacitor is only a wire estimate")
                         continue
