@@ -9,7 +9,7 @@ comma := ,
 space := $(empty) $(empty)
 BENCHES := osc zin reversal comparator stability startup pd tempco codes ramp cosim poweron
 
-.PHONY: all test unit signoff clean netlists layout offset mismatch crossings plots logic flow tb_params $(BENCHES)
+.PHONY: all test unit signoff clean netlists layout offset mismatch crossings plots logic flow tb_params trim_corners $(BENCHES)
 
 all: osc
 
@@ -51,6 +51,11 @@ mismatch: layout offset
 crossings: layout
 	python3 benches/crossings.py --signoff $(SIGNOFF) -j $(JOBS)
 
+# The whole transistor trim search at the corners and on a slow and a fast part, and the trimmed
+# period over temperature, outside CI; writes doc/trim.md
+trim_corners: layout
+	python3 benches/trim_corners.py --signoff $(SIGNOFF) -j $(JOBS)
+
 # Datasheet plots from fresh runs at tt on the extracted core, outside CI
 plots: layout
 	python3 doc/plots.py --signoff $(SIGNOFF)
@@ -68,6 +73,7 @@ layout:
 
 netlists:
 	python3 circuits/out_mirror.py
+	python3 circuits/trimdac.py
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

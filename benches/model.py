@@ -39,8 +39,10 @@ def corner():
 def compose(setting, name, extra=(), top=(), pins=True):
     """A run deck: the body's title, the corner's models and cells, the body and any lines the run adds.
 
-    The trim pins stand at the reset code unless pins is false, for a run whose logic drives them."""
-    body = (ROOT / f"benches/{name}.sp").read_text().split("\n")
+    The trim pins stand at the reset code unless pins is false, for a run whose logic drives them or
+    that drives them itself. A plain deck's own includes are left out, since these take their place."""
+    body = [line for line in (ROOT / f"benches/{name}.sp").read_text().split("\n")
+            if not line.lower().startswith(".include")]
     cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     deck = [body[0],
             f'.include "{setting["header"]}"',
@@ -237,7 +239,7 @@ def trim_currents(text):
 
 def trim_factors(setting):
     """Current at every trim code over the reset code's, from the trim DAC's block bench."""
-    deck = compose(setting, "trimdac")
+    deck = compose(setting, "trimdac", pins=False)
     run(setting, deck, ["trim_step_max_pct"])
     currents = trim_currents(deck.with_suffix(".log").read_text())
     return {f"trim_factor_c{code}": currents[code] / currents[TRIM_RESET] for code in TRIM_CODES}

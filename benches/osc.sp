@@ -29,7 +29,7 @@ cload clk_buf 0 20f
 .save v(clk_out) v(xdut.vin) v(xdut.xcmult.x) v(xdut.vth_lo) v(xdut.vth_hi) i(vdd)
 .option method=gear
 .control
-tran 20n 600u 0 20n
+tran 20n 530u 0 20n
 
 * PERIODS
 meas tran t1 when v(clk_out)=0.9 rise=1

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -83,11 +84,14 @@ def applied(setting, code):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--search", action="store_true", help="the whole search on transistors at every corner")
+    whole = parser.parse_args().search
     try:
         setting = corner()
         setting["folder"].mkdir(parents=True, exist_ok=True)
         # The whole search on transistors at tt; elsewhere the model's code on transistors
-        if os.environ.get("SIGNOFF_CORNER") == "tt":
+        if whole or os.environ.get("SIGNOFF_CORNER") == "tt":
             figures = transistor_search(setting)
         else:
             code, failed = model_search(setting)

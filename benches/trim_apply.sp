@@ -1,4 +1,9 @@
 GATMO period at M = 2 with a trim code on the pins, from power-down
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.include "../circuits/gatmo.spice"
+
+.include "supplies.spice"
+.include "trim_pins.spice"
 
 * CONTROLS
 * K = 1, en high at 2 us; trim_code is set by the run
@@ -24,5 +29,6 @@ let trim_rise2 = -1
 let trim_rise3 = -1
 meas tran trim_rise2 when v(clk_out)=$&threshold rise=3
 meas tran trim_rise3 when v(clk_out)=$&threshold rise=4
-print trim_rise2 trim_rise3
+let trimmed_us = (trim_rise3 - trim_rise2)*1e6
+print trim_rise2 trim_rise3 trimmed_us
 .endc

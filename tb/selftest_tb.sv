@@ -11,6 +11,7 @@ module selftest_tb;
   localparam real EDGE_LATENCY_NS = 1000.0;  // a rising edge of clk_out to a change it causes
   localparam real IB = 0.5e-6;
   localparam real VREF = 1.2;
+  localparam real TARGET_US = 16.0;  // trimmed period at M = 2
 
   logic       tclk = 1'b0;
   logic       tclk_running = 1'b1;
@@ -48,6 +49,8 @@ module selftest_tb;
 
   // Trim search
   real        trim_counts [0:63];  // count over a trial expected at each code, from trim_factor
+  real        period_us [0:1];     // period at M = 2 at trim codes 0 and 63, from the last prediction
+  real        beyond;              // period factor that puts an end code 5% past the target
   int         nearest;             // code whose count is nearest the target
   string      trim_history;        // codes the search has put on tr, in order
   int         trim_codes [$];
@@ -243,7 +246,6 @@ module selftest_tb;
   // follow the current. A and D are fitted to the periods measured at codes 0 and 63, and the count
   // at every code follows from trim_factor.
   task automatic predict_trim(input string label, input real factor);
-    real period_us [0:1];
     real gain, delay;
     real period, best;
     for (int end_code = 0; end_code < 2; end_code++) begin
@@ -563,20 +565,25 @@ module selftest_tb;
     wait_trim_done(TRIM_LIMIT_US);
     expect_trim(nearest[5:0]);
 
-    // No code reaches the target
-    predict_trim("long by 45%", 1.45);
-    expect_bits("nearest code, long by 45%", nearest, 63);
-    start_case("trim long by 45%");
-    for (int i = 0; i < 16; i++) period_factor[i] = 1.45;
+    // No code reaches the target: the factors put code 63 5% long of 16 us and code 0 5% short,
+    // from the model's own periods at this corner's parameters
+    predict_trim("nominal", 1.0);
+    beyond = 1.05 * TARGET_US / period_us[1];
+    predict_trim("long beyond code 63", beyond);
+    expect_bits("nearest code, long beyond code 63", nearest, 63);
+    start_case("trim long beyond code 63");
+    for (int i = 0; i < 16; i++) period_factor[i] = beyond;
     start_trim();
     wait_trim_done(TRIM_LIMIT_US);
     expect_trim(6'd63);
     expect_bits("trim_fail at code 63", trim_fail, 1'b1);
 
-    predict_trim("short by 30%", 0.7);
-    expect_bits("nearest code, short by 30%", nearest, 0);
-    start_case("trim short by 30%");
-    for (int i = 0; i < 16; i++) period_factor[i] = 0.7;
+    predict_trim("nominal", 1.0);
+    beyond = 0.95 * TARGET_US / period_us[0];
+    predict_trim("short beyond code 0", beyond);
+    expect_bits("nearest code, short beyond code 0", nearest, 0);
+    start_case("trim short beyond code 0");
+    for (int i = 0; i < 16; i++) period_factor[i] = beyond;
     start_trim();
     wait_trim_done(TRIM_LIMIT_US);
     expect_trim(6'd0);
