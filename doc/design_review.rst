@@ -13,6 +13,11 @@ from 0 V under en, which gave seven cases (S1 to S7). The third build's change t
 its bias (larger current units, a lower master current, Out1 as two NMOS strings, larger PMOS output
 units) was reviewed before it was built by one reviewer who had only the specification and the
 change and ran the schematic at three corners and over ten seeds; it gave nine cases (N1 to N9).
+The trim plan gave five cases (T1 to T5) when the second build was reviewed. The trim as designed
+(a DAC block feeding trimmed lines to the ramp and the multiplier, with its search in the self-test
+logic) was reviewed before it was built by one reviewer who had only the specification and the
+change, and ran single-device decks of the kit and a Monte Carlo of the steps from the kit's
+mismatch slopes; it gave six cases (D1 to D6).
 
 Severity is *high* where the case breaks a binding row and *medium* where it eats most of a margin.
 "Exists" says whether the covering test or run is in the project now.
@@ -362,6 +367,98 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
      - Corrected.
      - reading
      - yes
+   * - T1
+     - The search's sense: keeping a bit when the count is at most the target drives tt to code 0
+       and ff_hot to code 63.
+     - high
+     - A bit is kept when the count is at least the target less half a step, which rounds to the
+       nearest code.
+     - logic bench at each corner's model parameters, periods 15% long and short; planted fault
+       trim_sense
+     - yes
+   * - T2
+     - Trim range against the seed spread: a seed 10.8% long at ss_cold needs 1.33·IB.
+     - high
+     - Range 0.78 to 1.33 of the reset current, sized from doc/mismatch.md (shortest seed -10.3% at
+       ff_hot's 14.24 us, longest +9.9% at ss_cold's 18.57 us) with room for the trim path's own
+       spread.
+     - trimdac at three corners and ten seeds, rows trim_range_low and trim_range_high;
+       ``make trim_corners``
+     - yes
+   * - T3
+     - With only the ramp trimmed, 2·I·Rs reaches about 22 mV at ff_hot at the top code.
+     - high
+     - The multiplier's bias comes from the same trimmed lines as the ramp.
+     - reversal at codes 0 and 63 at three corners, row trim_ends_reversal
+     - yes
+   * - T4
+     - With P = 2 one count is half a step; truncation and a mid-scale carry 1.55 steps off at three
+       sigma put a part at +1.1%.
+     - medium
+     - P = 4, rounding to the nearest code, DAC units of about 1.9% sigma with steps of 0.85%, and
+       the carries checked over seeds.
+     - trimdac over ten seeds, rows trim_step_min_mismatch and trim_step_max_mismatch; trim at tt
+     - yes
+   * - T5
+     - A transistor search is about 600 us of simulation, over 10 minutes a corner.
+     - medium
+     - The whole search on transistors at tt in CI; at ss_cold and ff_hot the model's code on
+       transistors in a short run; full searches in ``make trim_corners``.
+     - trim at three corners; CI time in the README
+     - yes
+   * - D1
+     - Start-up of the DAC's gate line: 213 units on one line charged by 1 uA stay short of 2% for
+       about 7.5 us, against the bias's 2 us row, and end only 1 us inside the wake.
+     - high
+     - In part. The line is parked a threshold below vdd in power-down, with every unit's source
+       open, so it settles from above and is not slewed up by the input current. The trimmed
+       currents settle in 4.7 to 5.8 us, inside the 10.4 us wake, under the own row trim_settle
+       (8 us). The bias block's own outputs, i_trim included, meet bias_startup (1.6 to 1.8 us).
+       A 2 us settle of the trimmed lines needs about 9 uA into the line or a buffered line; it
+       is not built.
+     - startup at three corners, rows bias_startup and trim_settle; trim_first and poweron
+     - yes
+   * - D2
+     - Step window: units of about 1.8% sigma put 1.2 to 2.5% of parts outside 0.4 to 1.2% at some
+       step, mostly at the low carries whose nominal steps are near 1.1%.
+     - medium
+     - Half of the DAC's input follows the trimmed current, so each step is 0.84 to 0.86% of the
+       current at every code instead of 1.1 to 0.65%, which leaves room for the carries.
+     - trimdac at three corners and ten seeds (steps 0.60 to 1.07%)
+     - yes
+   * - D3
+     - Range against the trim path's own spread: the extra mirror stages add 1.5 to 2.3% of common
+       error, so the longest part at ss_cold needs 1.30 to 1.31.
+     - medium
+     - Range raised to 1.33 at code 63.
+     - row trim_range_high (1.30) at three corners and ten seeds
+     - yes
+   * - D4
+     - Reversal step at code 63 at ff_hot, estimated at 20.5 mV if the pair is not in deep weak
+       inversion.
+     - low
+     - None needed: 19.49 mV at code 63 at ff_hot.
+     - reversal at codes 0 and 63, row trim_ends_reversal
+     - yes
+   * - D5
+     - CI time: with the DAC's 426 devices, one switch a unit, 20 us of the search took 11.9 s of
+       analysis against 0.6 s without them.
+     - medium
+     - Each binary group is one device of its unit with m and mult equal to its unit count, so the
+       kit draws its mismatch for the group's area and the DAC adds 53 devices; one switch a group.
+       The stability seeds read the Gm loop alone, which their row needs, and the trim's ends read
+       K = 1 and 15.
+     - CI time in the README
+     - yes
+   * - D6
+     - Logic sequences: a stopped tester clock, test_en during a search, trim_en dropped, and a
+       miss flag at half a step that trips within one count of quantisation.
+     - medium
+     - A stopped tester clock freezes the logic with known outputs and trim_done low; test_en wins
+       and the trim restarts when it falls; dropping trim_en aborts with tr back to tr_user; the
+       flag allows half a step and one count.
+     - logic bench cases for each outcome
+     - yes
 
 
 Period ratio budget
@@ -424,3 +521,7 @@ Changes to the plan
   full wake.
 * The SR latch drives the ramp through a C-element on both latch nodes, so a runt on hi or lo
   cannot turn the ramp.
+* The period is trimmed by a 6-bit DAC (trimdac) between the bias and the ramp and multiplier:
+  the ramp's two mirror inputs and the multiplier's two bias inputs come from trimmed lines, the
+  comparators, wake and ladder stay on the bias lines. Half of the DAC's input current follows the
+  trimmed current, so a step is about 0.85% of the current at every code.

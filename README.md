@@ -23,6 +23,7 @@ The datasheet, with every row at each corner and the main curves, is doc/datashe
  vref -> ladder --vth_hi 0.7 V------------------------> comparator_hi --hi--+
                 \-vth_lo 0.3 V--+-------------------> comparator_lo --lo--+-> sr_latch -> clock_driver -> clk_out
  ib ---> bias --> every block   | ref                                     |  up/dn
+ tr[5:0] -> trimdac (from bias) -> ramp and cmult currents                  |
                  +-------------- cmult -----------------+                 v
  k[3:0] -------> | gm_core -> out_mirror (Out1, Out2)   |<---- vin <---- ramp (IB source and sink,
                  | cascode_ota_n, cascode_ota_p         |                steering switches, diode dumps)
@@ -39,6 +40,7 @@ The datasheet, with every row at each corner and the main curves, is doc/datashe
 | k0 to k3 | input | code K, M = K + 1 |
 | ib | input | 0.5 uA sunk by the macro, opened in power-down |
 | vref | input | 1.2 V reference for the ladder and the quiet return of the multiplier's MOS capacitors |
+| tr0 to tr5 | input | trim code, 29 for the untrimmed current; a higher code gives more current |
 | clk_out | output | high during the up-ramp, low in power-down and wake |
 
 ## Multiplier
@@ -163,6 +165,21 @@ ff_hot, and doc/failures.md lists what was measured for it. Code 8 at ss_cold li
 line, from group 8's gain and Out2's standing current at that code, and a transistor run at that
 code agrees with the model within 0.06%, so the row is on the pending list.
 
+## Trim
+
+A 6-bit input tr scales the currents that set the period, about 0.85% a step from 0.78 to 1.33 of
+the reset current; code 29 gives IB, and the specification's rows are measured there. trimdac
+(circuits/trimdac.spice, typed out by circuits/trimdac.py) takes a 0.5 uA copy of IB and a quarter of
+its own output into an input diode of 68 units, and sums three bias units with 5 to 68 DAC units into
+a trimmed PMOS line. The ramp's source and sink and the multiplier's two bias inputs are copies of
+that line, so Rs follows the current and the reversal step keeps its value at every code. The
+comparators, wake and ladder stay on the bias lines. Each binary group of the DAC is one device of
+the unit with m and mult both set to its count, which the kit's mismatch formula divides by, so the
+group's draw has the group's area. The `trimdac` bench sweeps the 64 codes at DC, the `trim` bench
+runs the whole search through d_cosim at tt and the model's code on transistors at ss_cold and
+ff_hot, and `trim_first` checks the first period at codes 0 and 63. doc/trim.md records the whole
+search at each corner.
+
 ## Self-test
 
 gatmo_selftest (rtl/gatmo_selftest.sv) sits between the chip and the macro's code, enable and trim
@@ -180,8 +197,9 @@ its bit and counts both tester-clock edges over four periods against 512 counts,
 kept when the count is at least 510 (the target less half a step of about 4.4 counts), which
 rounds to the nearest code. tr changes at the clk_out edge that ends a count, and the period after
 each change is left out because the macro may finish it at the old current. A last count at the
-final code decides trim_fail, which is raised when the search ends at code 0 with fewer than 510
-counts or at code 63 with more than 514, since no code can correct either. trim_done then rises
+final code decides trim_fail, which is raised when the search ends at code 0 with fewer than 509
+counts or at code 63 with more than 515 (half a step and one count of quantisation), since no code
+can correct either. trim_done then rises
 with the code on tr_code, and tr keeps that code while trim_en stays high.
 
 | Port | Direction | Description |
@@ -196,7 +214,7 @@ with the code on tr_code, and tr keeps that code while trim_en stays high.
 | k[3:0], en, tr[5:0] | output | to the macro |
 | st_done, st_pass, st_fail_code[3:0] | output | flags, read while test_en is high |
 | trim_done, trim_fail | output | flags, read while trim_en is high |
-| tr_code[5:0] | output | code found by the last search that ended, 27 (the reset code) until then |
+| tr_code[5:0] | output | code found by the last search that ended, 29 (the reset code) until then |
 
 Test mode takes precedence. While test_en is high the trim stays idle with trim_done low, and when
 test_en falls with trim_en still high the search starts from the beginning. Dropping trim_en aborts
@@ -219,8 +237,8 @@ self-test judges, M/2 times the period at M = 2: the model's own codes lie 0.9 t
 tt, so the bench first measures each code's period outside test mode. The reset test fails on any
 unknown output.
 
-The trim goes through the nominal model, periods 15% long and short, periods no code can reach (45%
-long, 30% short), test mode before and during a search, trim_en and en_user dropped in a search,
+The trim goes through the nominal model, periods 15% long and short, periods no code can reach (5%
+beyond 16 us at code 63 and at code 0, from the model's own periods at that corner), test mode before and during a search, trim_en and en_user dropped in a search,
 clk_out stopped, and tclk missing or stopped in a count. Periods are scaled through ib as for the
 self-test. The bench measures the period at trim codes 0 and 63, fits it to A/f + D with f from the
 model's trim_factor and D from the comparator delays, and expects the code whose count lies nearest
@@ -258,7 +276,9 @@ On a fresh machine, two commands do all of it:
 stability bench's loop openings, the report generators) and then `signoff run signoff/cmult.toml`
 and `signoff run signoff/gatmo.toml`, whole. `make layout` draws cmult into build/gds.
 `make BENCH` runs one bench at tt (osc, zin, reversal, comparator, stability, startup, pd, tempco,
-codes, ramp, cosim, poweron). Outside CI, `make offset` runs the offset bench (cmult with its bias,
+codes, ramp, cosim, poweron, trimdac, trim, trim_first). `make trim_corners` runs the whole
+transistor trim search at tt, ss_cold and ff_hot and on a slow and a fast part at tt, holds the code
+found at tt from -40 to 85 C, and writes doc/trim.md (about 25 minutes on three cores). Outside CI, `make offset` runs the offset bench (cmult with its bias,
 vin held at mid-window, the DC current into vin and each output unit's current at K = 1 and 15) over
 200 fixed seeds on the schematic in about 3 minutes on eight cores; it is the sizing loop for the
 ratio over mismatch. `make mismatch` runs it and the osc bench over 200 fixed seeds and writes

@@ -8,8 +8,10 @@ M = K + 1 in a single-core capacitance multiplier, so one macro covers 16 us to 
 
     T = 2 Cplaced M dV / IB = M x 8 us
 
-Every figure is untrimmed. A self-test block in SystemVerilog checks each code's period against
-the period at M = 2 with a 4 MHz tester clock.
+The specification's figures are untrimmed and are measured at the reset trim code. A 6-bit
+current trim brings the period at M = 2 to 16 us within 1% from the tester's count. A self-test
+block in SystemVerilog checks each code's period against the period at M = 2 with a 4 MHz tester
+clock, and runs the trim search.
 
 ## Pins
 
@@ -18,6 +20,7 @@ the period at M = 2 with a 4 MHz tester clock.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | high to run, low for power-down |
 | k0 to k3 | input | code K, M = K + 1; K = 0 gives M = 1 (see below) |
+| tr0 to tr5 | input | trim code, 29 for the untrimmed current; a higher code gives a shorter period |
 | ib | input | 0.5 uA sunk by the macro, opened in power-down |
 | vref | input | 1.2 V reference for the threshold ladder |
 | clk_out | output | rail to rail, drives a sky130_fd_sc_hd clock buffer; low in power-down and wake |
@@ -172,8 +175,8 @@ stops for 256 us fails the code in use.
 | st_pass | output | every code passed |
 | st_fail_code[3:0] | output | first failing code, 0 when every code passed |
 | trim_done | output | the search has ended |
-| trim_fail | output | no code reaches 16 us within half a step, or clk_out stopped |
-| tr_code[5:0] | output | code found by the last search, 27 after reset |
+| trim_fail | output | the end code misses 16 us by more than half a step and one count, or clk_out stopped |
+| tr_code[5:0] | output | code found by the last search, 29 after reset |
 
 To use it, the tester holds rst_n high, runs tclk, raises test_en and waits for st_done. The test
 takes 2.12 ms at tt on the model: the wake, a period to find the first edge and two periods a
@@ -204,6 +207,68 @@ takes one count of N(1) (130 at tt), so a healthy code is only certain to pass w
 at M = 3 and 4.2% at M = 16. A code between that and 6% off may pass or fail. The model's codes lie
 0.9 to 2.4% above M/2 times the period at M = 2 at tt (K = 2, 4, 6 and 8 highest), which uses part
 of that band; doc/mismatch.md counts the seeds whose periods at M = 2 and 16 the test fails.
+
+## Frequency trim
+
+The trim scales the currents that set the period and leaves the window alone. A DAC block
+(trimdac) takes a 0.5 uA copy of IB and sums 1.5 uA from three bias units with 5 to 68 DAC units
+of about 15 nA into a trimmed PMOS line, from which the ramp's source and sink and the multiplier's
+bias are copied. The multiplier's G follows the trimmed current, so the reversal step 2·I·Rs keeps
+its value at every code. The comparators, the wake and the ladder stay on the untrimmed bias lines.
+Half of the DAC's input follows the trimmed current, so each step is close to 0.85% of the current
+at every code, and the range is 0.78 to 1.33 of the reset current. Code 29 gives IB within 0.3% at
+tt, and every figure of the specification is measured there.
+
+![period against trim code](trim_code.png)
+
+| Trim figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| largest step between adjacent codes | 1.2% | 0.862% | 0.860% | 0.863% | trimdac |
+| smallest step | 0.4% | 0.843% | 0.838% | 0.846% | trimdac |
+| steps of the wrong sign | 0 | 0 | 0 | 0 | trimdac |
+| current at code 0 over the reset code's | at most 0.79 | 0.782 | 0.783 | 0.782 | trimdac |
+| current at code 63 over the reset code's | at least 1.30 | 1.332 | 1.329 | 1.334 | trimdac |
+| ramp current at the reset code against IB | 0.5% at tt | 0.28% | 1.60% | 1.74% | trimdac |
+| trimmed currents within 2% after en | 8 us | 5.22 us | 4.71 us | 5.84 us | startup |
+| reversal step at codes 0 and 63 | 20 mV | see below | | 19.49 mV | reversal |
+| least loop margin at codes 0 and 63 | 45 deg | 50.7 deg | | 49.9 deg | stability |
+| first period at M = 2 at codes 0 and 63 | 5% | 1.11% | 0.18% | 1.26% | trim_first |
+
+The trimdac figures come from the schematic block with its bias at each corner, and over ten
+mismatch seeds at tt the steps span 0.60 to 1.07%, none of the wrong sign, with code 0 at 0.778 to
+0.786 and code 63 at 1.323 to 1.342 of the reset current. The other rows run on the whole macro
+with cmult extracted. At the other corners the ramp current at the reset code is as far from IB as
+the bias's own unit copies are, trimmed or not. The trimmed currents settle after the bias, because
+the DAC's gate line carries about 20 pF on 1 uA; it is parked a threshold below vdd in power-down
+with every source open, so it settles from above, and it is settled well before the wake releases
+the plates at 10.4 us.
+
+### Search
+
+The tester raises trim_en with test_en low, runs tclk and waits for trim_done; the search takes
+about 580 us at 16 us a period. The self-test block holds K = 1, waits for the wake and one period,
+and then tries the bits of tr from the MSB down. Each trial counts both tclk edges over four
+periods (512 counts at 16 us) after skipping the period in which tr changed, and a bit is kept
+when the count is at least 510, so the search rounds to the nearest code. A final count at the
+found code raises trim_fail when code 0 is still too short or code 63 still too long. The found
+code stays on tr_code after trim_en falls, so the chip can apply it through tr_user.
+
+One count is 0.195% of the target and a step is about 4.4 counts, so a part that lies within one
+count of the midpoint between two codes may take either. The trimmed period is then within about
+0.6% of 16 us, apart from the DAC's own step error. A tester clock that stops leaves the logic
+frozen with trim_done low, and a pause inside a count makes that count short, so the search must
+be run again. A clk_out that stops for 256 us ends the search with trim_fail.
+
+| Trimmed period at M = 2 | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| code found | | see below | 47 (model) | 14 (model) | trim |
+| error against 16 us on transistors | 1% | see below | 0.44% | 0.29% | trim |
+
+At tt the trim bench runs the whole search through d_cosim on the transistor macro. At ss_cold and
+ff_hot it runs the search on the model with that corner's parameters and applies the model's code
+to the transistor macro in a short run. `make trim_corners` runs the whole transistor search at
+the three corners, on a part 9.9% slow and one 10.3% fast at tt, and holds the code found at tt
+from -40 to 85 C; doc/trim.md records the results.
 
 ## Layout
 

@@ -148,3 +148,19 @@ The Gm loop is weakest at K = 15, where each master share and each output unit c
 **Residue at M = 2.** With the terms above the model still reads about 0.35% short at M = 2 at tt and ff_hot. Of that, the ramp's mean current over a half period in the macro is 0.10 to 0.17% below the held-vin figures of the ramp run (22 ns at tt) and is not modelled. The other candidates measure small at M = 2 and tt: the comparator delays on the real ramp agree with the window run within 1.1 ns, the steering switches put 1.0 and 1.8 fC into vin at the two turns (1.6 ns net), and the reversal transient settles within 15% of a ramp, with a step between the settled lines of 13.4 and 13.8 mV against the model's 13.7 mV.
 
 **Code 8 off the line at ss_cold (row period_linearity).** With Out2's standing current and the wiring between the plates in the model, its period at M = 9 reads 5.65% above 2·Cplaced·M·dV/IB at ss_cold, against 3.81% before (3.77% at tt and 3.33% at ff_hot now). A transistor run of the macro at K = 8 and ss_cold (extracted cmult, third and fourth rising edges) gives 86.80 us against the model's 86.85 us, so the model is right and the macro misses the line. Cause: group 8 alone has a gain of 8.56, and Out2 puts -58 nA into vin at that code, which adds 1.4% through (I/IB)^2 on top of the 0.6% of the wiring. Not fixed: the standing current at the single-group codes is a circuit matter, and the row stands on the pending list.
+
+## Trim
+
+**Steps of a plain DAC (rows trim_step_max, trim_step_min).** The first DAC summed 91 base units and the code's units on a fixed input, so its steps ran from 1.08% of the current at code 0 to 0.64% at code 63 (trimdac at tt, schematic). Over ten seeds the largest step reached 1.14% against the 1.2% row, and the review of the trim (case D2) put 1.2 to 2.5% of parts outside 0.4 to 1.2% at the low carries. Fix: half of the DAC's input is a copy of the trimmed line, so the step follows the current; the steps are 0.84 to 0.86% at every corner and 0.60 to 1.07% over ten seeds.
+
+**DAC gate line slewing up (row trim_settle).** 213 units of 1/20 um on one line, charged from 0 V by the 1 uA input, needed 10.3 us at ss_cold to bring the output within 2% (5.7 us with 2 uA; single DAC deck on the kit's models). Parking the line at vdd in power-down, with every unit's source open, lets it settle from above, but bias's i_trim copy then sat in triode until the line fell, and bias_startup read 1.96 us at ff_hot. Fix: the line is parked through an nfet from vdd, a threshold below it; bias settles in 1.61 to 1.78 us and the trimmed currents in 4.7 to 5.8 us. A 2 us settle of the trimmed currents was not reached: the line holds about 20 pF, and its last time constant is C/gm of the input, so it needs about 9 uA into the line or a buffered line. The own row trim_settle holds 8 us, inside the 10.4 us wake.
+
+**DAC unit drains in weak inversion (row trim_reset).** With the bias's ncas cascodes the input units' drains sat at 0.10 V and the output units' at 0.155 V, where a unit in weak inversion still follows its drain, and the output units carried 2.8% more than the input's. Fix: both DAC cascodes are 10/0.5, which lifts the drains near 0.17 and 0.19 V; the units now agree within 0.4%, and the reset code gives IB within 0.28% at tt.
+
+**Fingers against units.** A W = 32, nf = 32 device carried 24% more a finger than a W = 1 unit at the same gate voltage (tt, kit models), so fingered devices cannot stand for a group of units. m = 32 on the unit gives exactly 32 times its current, and mult = 32 gives its mismatch draw the group's area.
+
+**Simulation time of the DAC.** With a switch and an enable gate for every unit (217 devices) the poweron bench took 3 min 26 s against 1 min 36 s without the DAC, run side by side. Repeating the units with one switch a group (181 devices) gave 2 min 15 s against 1 min 30 s, and groups as single devices with m and mult gave 1 min 52 s. The DAC bench's op at each of 64 codes took 45 s, with gmin stepping at each; a DC sweep of a code voltage that drives the bits takes 10 s.
+
+**Stability without reloading the circuit.** Changing the codes and injections of the stability bench with alter instead of alterparam and reset kept each operating point from the last one, and at trim code 63 the point at K = 2 under the ramp's current failed (timestep too small). The bench keeps reset; the trim's ends read K = 1 and 15, and the mismatch seeds the Gm loop alone.
+
+**Trim cases that a corner could reach (row selftest_bench).** The bench's cases for a period no code can reach were 45% long and 30% short of the model's period. With the parameters of ss_cold and ff_hot those periods were reachable (codes 4 and 58), and six checks failed. Fix: the cases put code 63 and code 0 5% beyond 16 us from the model's own periods at that corner.
