@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model import ROOT, BenchError, compose, corner, start  # noqa: E402
+from model import ROOT, BenchError, compose, corner, named_figures, start  # noqa: E402
 
 SOURCES = ("rtl/gatmo_selftest.sv", "tb/selftest_cosim.sv")
 FIGURES = ("rise1", "rise2", "rise3", "rise4", "rise5", "en_on", "code2_at", "code3_at", "done_at",
@@ -56,16 +56,7 @@ def judge(run):
 
 
 def figures_of(text):
-    values = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
-        if not found:
-            raise BenchError(f"no figure {name}")
-        try:
-            values[name] = float(found[-1])
-        except ValueError:
-            raise BenchError(f"{name} = {found[-1]} is not a number")
-    return values
+    return named_figures(text, FIGURES)
 
 
 def main():

@@ -57,6 +57,20 @@ def compose(setting, name, extra=(), top=(), pins=True):
     return path
 
 
+def named_figures(text, names):
+    """The last value of each named figure in a log, or BenchError for a missing or garbled one."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if not found:
+            raise BenchError(f"no figure {name}")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise BenchError(f"{name} = {found[-1]} is not a number")
+    return values
+
+
 def start(setting, deck):
     log = open(deck.with_suffix(".log"), "w")
     return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("bias", "trimdac", "ladder", "wake", "ramp", "comparator_lo", "comparator_hi", "sr_latch")
 OPENED = ("x", "xg", "xgp", "fx", "fxg", "fr", "frg", "dn2", "dn2s", "dp2", "dp2s")
 TRIM_RESET, TRIM_ENDS = 29, (0, 63)
+RETRY = ".option reltol=1e-4"
 FIGURES = ("pm_gm_deg", "pm_follower_n_deg", "pm_follower_p_deg", "pm_cas_n_deg", "pm_cas_p_deg")
 
 # LOOP OPENINGS
@@ -103,7 +104,7 @@ def loop_run(folder, code, settings=()):
             f'.include "{ROOT}/benches/stability_loops.spice"',
             f".param trim_code={code}", *settings,
             ".end"]
-    name = "run" if code == TRIM_RESET else f"run_code{code}"
+    name = ("run" if code == TRIM_RESET else f"run_code{code}") + ("_reltol" if RETRY in settings else "")
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -119,10 +120,16 @@ def loop_run(folder, code, settings=()):
     wanted = FIGURES[:1] if ".param loops=1" in settings else FIGURES
     errors = [line for line in text.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line)]
     if done.returncode or errors or sorted(figures) != sorted(wanted):
-        print("\n".join(errors[:5]) or text[-2000:], file=sys.stderr)
-        print(f"stability: trim code {code}: ngspice exit {done.returncode}, {len(figures)} of {len(FIGURES)} figures",
-              file=sys.stderr)
-        return None
+        if RETRY in settings:
+            print("\n".join(errors[:5]) or text[-2000:], file=sys.stderr)
+            print(f"stability: trim code {code}: ngspice exit {done.returncode}, {len(figures)} of {len(FIGURES)} figures",
+                  file=sys.stderr)
+            return None
+        # Some points are found at one reltol and not at the other (ss_cold at K = 2 with the trim
+        # DAC; two mismatch seeds the other way round), so a run without every figure is read again
+        print(f"stability: trim code {code}: {len(figures)} of {len(wanted)} figures at the default reltol, "
+              f"operating points missing in {name}.log; read again at reltol 1e-4")
+        return loop_run(folder, code, [*settings, RETRY])
     return figures
 
 

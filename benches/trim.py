@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model import ROOT, BenchError, compose, corner, extract, include, run, start  # noqa: E402
+from model import ROOT, BenchError, compose, corner, extract, include, named_figures, run, start  # noqa: E402
 
 TARGET = 16e-6
 COSIM_SOURCES = ("rtl/gatmo_selftest.sv", "tb/trim_cosim.sv")
@@ -21,19 +21,6 @@ def error_pct(rise2, rise3):
     if min(rise2, rise3) < 0 or rise3 <= rise2:
         raise BenchError(f"no trimmed period between edges at {rise2:.6g} and {rise3:.6g} s")
     return 100 * abs((rise3 - rise2) / TARGET - 1)
-
-
-def figures_of(text, names):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
-        if not found:
-            raise BenchError(f"no figure {name}")
-        try:
-            values[name] = float(found[-1])
-        except ValueError:
-            raise BenchError(f"{name} = {found[-1]} is not a number")
-    return values
 
 
 def build(folder, sources, top, output, include_dir=None):
@@ -54,7 +41,7 @@ def transistor_search(setting):
     errors = ERRORS.findall(text)
     if code or errors:
         raise BenchError(f"ngspice exit {code}, {len(errors)} error lines; see {deck.with_suffix('.log')}")
-    run_figures = figures_of(text, COSIM_FIGURES)
+    run_figures = named_figures(text, COSIM_FIGURES)
     if run_figures["done_at"] < 0:
         raise BenchError(f"no trim_done in {run_figures['end_us']:.0f} us")
     return {"trim_code": int(run_figures["code_end"]), "trim_fail": int(run_figures["fail_end"]),
@@ -72,7 +59,7 @@ def model_search(setting):
     (folder / "trim_search.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise BenchError(f"vvp exit {done.returncode}; see {folder / 'trim_search.log'}")
-    found = figures_of(done.stdout, ("trim_code", "trim_fail", "search_us"))
+    found = named_figures(done.stdout, ("trim_code", "trim_fail", "search_us"))
     return int(found["trim_code"]), int(found["trim_fail"])
 
 

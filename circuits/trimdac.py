@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out circuits/trimdac.spice: the trim DAC's unit arrays, its bit enables and the trimmed lines."""
+"""Types out circuits/trimdac.spice: the trim DAC's unit groups and switches, and the trimmed lines."""
 from pathlib import Path
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
@@ -36,7 +36,7 @@ def dac():
     out = ["* DAC INPUT",
            "* i_trim takes 0.5 uA from the bias and a copy of a quarter of the trimmed current, so the",
            "* step follows the current and stays near 0.85% from code 0 to 63.",
-           mos("xincas", "i_trim", "ncas", "dx", "vss", *DAC_CASCODE, "wide, so dx sits near 0.3 V, past the 4 Ut where a unit in weak inversion still follows its drain"),
+           mos("xincas", "i_trim", "ncas", "dx", "vss", *DAC_CASCODE, "wide, so the units' drains sit near 0.17 V, past the 4 Ut where a unit in weak inversion still follows its drain"),
            mos("xpark", "vdd", "onb", "i_trim", "vss", 0.42, 0.5,
                "parks the line a threshold below vdd in power-down, with every source open, so it settles from above"),
            mos("xfeed", "feedx", "pgate_t", "vdd", "vdd", *BIAS_P, "pmos unit on the trimmed line"),

@@ -26,12 +26,12 @@ class PeriodError(unittest.TestCase):
 class Figures(unittest.TestCase):
     def test_last_value_read(self):
         text = "trim_code = 12\nnoise\ntrim_code = 30\ntrim_fail = 0\n"
-        self.assertEqual(trim.figures_of(text, ("trim_code", "trim_fail")), {"trim_code": 30.0, "trim_fail": 0.0})
+        self.assertEqual(trim.named_figures(text, ("trim_code", "trim_fail")), {"trim_code": 30.0, "trim_fail": 0.0})
 
     def test_missing_or_garbled_fail(self):
         for text in ("trim_fail = 0\n", "trim_code = x1\ntrim_fail = 0\n", ""):
             with self.assertRaises(BenchError):
-                trim.figures_of(text, ("trim_code", "trim_fail"))
+                trim.named_figures(text, ("trim_code", "trim_fail"))
 
 
 class CornerRuns(unittest.TestCase):

@@ -68,41 +68,43 @@ and fx nfets switched in with groups 4 and 8.
 
 ## Results
 
-Figures are from `signoff run signoff/gatmo.toml` (the CI run of commit 84d29a9), which simulates cmult from its drawn
+Figures are from `signoff run signoff/gatmo.toml` on the trim build (at commit dea3b1b, the stability rows from the run after its convergence fix), which simulates cmult from its drawn
 layout with C-only extraction and every other block from its schematic. Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 Schematic figures of this build were used while sizing and are in doc/failures.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| period at M = 2 (us) | 14.4 to 17.6 at tt, 12.8 to 19.2 | 16.28 | 18.57 | 14.24 | osc |
-| period ratio T16/T2, nominal devices | 7.52 to 8.48 | 7.942 | 8.056 | 7.980 | osc |
-| period ratio T16/T2, ten seeds | 7.52 to 8.48 | 7.789 to 8.329 | | | osc |
-| first period error at M = 2 (%) | 5 | 1.26 | 0.35 | 1.55 | osc |
-| first period error at M = 16 (%) | 5 | 1.76 | 0.90 | 1.98 | osc |
-| first period error on a supply ramp, M = 2 (%) | 5 (own row) | 1.05 | 0.23 | 1.61 | poweron |
-| first period error on a supply ramp, M = 16 (%) | 5 (own row) | 1.76 | 0.92 | 2.03 | poweron |
-| triangle at M = 2 (mV) | 368 to 432 | 404.5 | 404.6 | 405.2 | osc |
-| supply current at M = 16 (uA) | 80 at tt | 66.05 | 63.76 | 67.24 | osc |
-| supply current at M = 16, ten seeds (uA) | 80 (own row) | 63.5 to 71.2 | | | osc |
-| vin jump for a 50 mV vdd step (mV) | 4 (own row) | 2.34 | **6.54** | 0.69 | osc |
-| x overshoot after a reversal (%) | 25 (own row) | **174.3** | **213.3** | **151.7** | osc |
-| impedance phase error, M = 2 (deg) | 10 | 3.27 | 2.79 | 3.55 | zin |
-| impedance phase error, M = 16 (deg) | 10 | 4.08 | 3.86 | 4.13 | zin |
-| reversal step, worst of M = 2 and 16 (mV) | 20 | 16.94 | 14.17 | 19.33 | reversal |
+| period at M = 2 (us) | 14.4 to 17.6 at tt, 12.8 to 19.2 | 16.30 | 18.60 | 14.22 | osc |
+| period ratio T16/T2, nominal devices | 7.52 to 8.48 | 7.923 | 8.048 | 7.973 | osc |
+| period ratio T16/T2, ten seeds | 7.52 to 8.48 | 7.776 to 8.055 | | | osc |
+| first period error at M = 2 (%) | 5 | 0.83 | 0.12 | 1.33 | osc |
+| first period error at M = 16 (%) | 5 | 1.74 | 0.90 | 1.96 | osc |
+| first period error on a supply ramp, M = 2 (%) | 5 (own row) | 1.00 | 0.19 | 1.81 | poweron |
+| first period error on a supply ramp, M = 16 (%) | 5 (own row) | 1.83 | 0.95 | 2.03 | poweron |
+| triangle at M = 2 (mV) | 368 to 432 | 405.4 | 404.8 | 405.1 | osc |
+| supply current at M = 16 (uA) | 80 at tt | 69.62 | 67.27 | 70.84 | osc |
+| supply current at M = 16, ten seeds (uA) | 80 (own row) | 64.3 to 74.9 | | | osc |
+| vin jump for a 50 mV vdd step (mV) | 4 (own row) | 2.42 | **6.41** | 0.50 | osc |
+| x overshoot after a reversal (%) | 25 (own row) | **174.3** | **212.9** | **152.6** | osc |
+| impedance phase error, M = 2 (deg) | 10 | 3.27 | 2.80 | 3.53 | zin |
+| impedance phase error, M = 16 (deg) | 10 | 4.08 | 3.87 | 4.12 | zin |
+| reversal step, worst of M = 2 and 16 (mV) | 20 | 16.93 | 14.17 | 19.32 | reversal |
 | comparator_lo delay, 20 mV step (us) | 0.15 | 0.023 | 0.023 | 0.023 | comparator |
 | comparator_hi delay, 20 mV step (us) | 0.15 | 0.044 | 0.058 | 0.042 | comparator |
-| Gm loop margin (deg) | 45 | 59.5 | 57.7 | 58.8 | stability |
-| Gm loop margin, ten seeds (deg) | 45 (own row) | 55.4 to 62.4 | | | stability |
-| NMOS line-follower loop margin (deg) | 45 (own row) | 52.4 | 49.6 | 54.6 | stability |
-| PMOS line-follower loop margin (deg) | 45 (own row) | 52.3 | 51.9 | 49.9 | stability |
-| NMOS cascode loop margin (deg) | 45 | 78.8 | 68.6 | 78.3 | stability |
-| PMOS cascode loop margin (deg) | 45 | 74.7 | 74.7 | 76.3 | stability |
-| bias start-up (us) | 2 | 1.13 | 1.23 | 1.05 | startup |
-| power-down current (nA) | 200 at ff_hot | | | 1.88 | pd |
-| period change -40 to 85 C at M = 8 (%) | 1 (stretch) | 0.88 | **1.16** | 0.77 | tempco |
-| periods at K = 2, 3, 4, 7, 8 against the line (%) | 5 at tt (own row) | 2.28 | | | codes |
+| Gm loop margin (deg) | 45 | 59.5 | 57.8 | 58.6 | stability |
+| Gm loop margin, ten seeds (deg) | 45 (own row) | 55.6 to 63.6 | | | stability |
+| NMOS line-follower loop margin (deg) | 45 (own row) | 52.4 | 49.4 | 54.8 | stability |
+| PMOS line-follower loop margin (deg) | 45 (own row) | 52.3 | 51.6 | 50.1 | stability |
+| NMOS cascode loop margin (deg) | 45 | 78.8 | 68.4 | 78.3 | stability |
+| PMOS cascode loop margin (deg) | 45 | 74.7 | 74.8 | 76.3 | stability |
+| bias start-up (us) | 2 | 1.67 | 1.61 | 1.78 | startup |
+| power-down current (nA) | 200 at ff_hot | | | 41.3 | pd |
+| period change -40 to 85 C at M = 8 (%) | 1 (stretch) | 0.97 | **1.29** | 0.80 | tempco |
+| periods at K = 2, 3, 4, 7, 8 against the line (%) | 5 at tt (own row) | 2.59 | | | codes |
 | MOS capacitor, least share over its range (%) | 70 (own row) | 90.5 | 97.0 | 77.3 | moscaps |
+| trimmed currents within 2% after en (us) | 8 (own row) | 5.22 | 4.71 | 5.84 | startup |
+| trimmed period at M = 2 against 16 us (%) | 1 (own row) | 0.05 | 0.44 | 0.29 | trim |
 
 Figures in bold miss their limit. The nominal ratios and the supply current at ss_cold and ff_hot
 are from `signoff sim signoff/gatmo.toml osc --corner tt,ss_cold,ff_hot --samples 0` on the same
@@ -118,8 +120,9 @@ doc/design_review.rst; the ratio's own budget holds. Over the same seeds T(M=2) 
 3.70% (14.71 to 18.02 us), 93% of it from the ramp slopes, that is the ramp currents over the
 emulated capacitance; the supply current at M = 16 spans 61.7 to 71.7 uA; and the self-test's
 inequality at code 15, applied to each seed's two periods, fails no seed at every clock phase and
-one seed at some phases. The CI run holds ten of these seeds: ratios 7.789 to 8.329, supply
-current 63.5 to 71.2 uA, and a Gm loop margin of at least 55.4 deg.
+one seed at some phases. That run was made before the trim DAC entered the netlist, which redrew
+every seed's devices. The CI run holds ten seeds of the trim build: ratios 7.776 to 8.055 and
+supply current 64.3 to 74.9 uA.
 
 cmult is drawn by layout/cmult.tcl on the kit's device generators (16,800 um2, doc/cmult_layout.png).
 KLayout and Magic DRC are clean and Netgen LVS matches (`signoff run signoff/cmult.toml`).

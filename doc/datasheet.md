@@ -44,15 +44,17 @@ ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C,
 ## Power-down and wake-up
 
 With en low the ib path is open, both plates of Cplaced are held, the bias, ladder, OTAs and
-comparators are off and clk_out is low. The power-down current is 1.88 nA at ff_hot on the
-extracted core (`pd` bench of the CI run).
+comparators are off and clk_out is low. The power-down current is 41.3 nA at ff_hot on the
+extracted core (`pd` bench), most of it leakage of the trim DAC's open source switches under
+its parked gate line.
 
-When en rises the bias starts within 1.13 us (1.23 us at ss_cold, `startup` bench, schematic). The
+When en rises the bias starts within 1.78 us (1.67 us at tt, `startup` bench, schematic), and
+the trimmed currents follow within 5.84 us. The
 wake timer then holds the plates together at the lower threshold while the multiplier's loops
 settle, and releases them about 10 us after en. Its capacitor stands between vdd and its ramp node
 and is empty in power-down and at power-on alike, so a supply that ramps up with en already high
 also gets the full wake. clk_out rises at the release and the first up-ramp starts from the lower
-threshold, so the first period is within 2.0% of the settled one at M = 2 and M = 16 at every
+threshold, so the first period is within 2.1% of the settled one at M = 2 and M = 16 at every
 corner, after en (`osc` bench) and on a supply ramped from 0 V in 10 us with en high (`poweron`
 bench), both on the extracted core.
 
@@ -93,38 +95,38 @@ never drives K = 0.
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/gatmo.toml` (the CI run of commit 84d29a9), with cmult simulated from its
+Figures are from `signoff run signoff/gatmo.toml` on the trim build (commit dea3b1b; stability from the run after its convergence fix), at the reset trim code, with cmult simulated from its
 C-only extraction and every other block from its schematic. Bold figures miss their limit.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| period at M = 2 (us) | 14.4 to 17.6 at tt, 12.8 to 19.2 | 16.28 | 18.57 | 14.24 | osc |
-| period ratio T16/T2, nominal devices | 7.52 to 8.48 | 7.942 | 8.056 | 7.980 | osc |
-| period ratio T16/T2, ten seeds | 7.52 to 8.48 | 7.789 to 8.329 | | | osc |
-| first period error, M = 2 (%) | 5 | 1.26 | 0.35 | 1.55 | osc |
-| first period error, M = 16 (%) | 5 | 1.76 | 0.90 | 1.98 | osc |
-| first period error on a supply ramp, M = 2 (%) | 5 | 1.05 | 0.23 | 1.61 | poweron |
-| first period error on a supply ramp, M = 16 (%) | 5 | 1.76 | 0.92 | 2.03 | poweron |
-| triangle at M = 2 (mV) | 368 to 432 | 404.5 | 404.6 | 405.2 | osc |
-| supply current at M = 16 (uA) | 80 at tt | 66.05 | 63.76 | 67.24 | osc |
-| supply current at M = 16, ten seeds (uA) | 80 | 63.5 to 71.2 | | | osc |
-| vin jump for a 50 mV vdd step (mV) | 4 | 2.34 | **6.54** | 0.69 | osc |
-| x overshoot after a reversal (%) | 25 | **174.3** | **213.3** | **151.7** | osc |
-| impedance phase error, M = 2 (deg) | 10 | 3.27 | 2.79 | 3.55 | zin |
-| impedance phase error, M = 16 (deg) | 10 | 4.08 | 3.86 | 4.13 | zin |
-| reversal step, M = 2 and 16 (mV) | 20 | 16.94 | 14.17 | 19.33 | reversal |
+| period at M = 2 (us) | 14.4 to 17.6 at tt, 12.8 to 19.2 | 16.30 | 18.60 | 14.22 | osc |
+| period ratio T16/T2, nominal devices | 7.52 to 8.48 | 7.923 | 8.048 | 7.973 | osc |
+| period ratio T16/T2, ten seeds | 7.52 to 8.48 | 7.776 to 8.055 | | | osc |
+| first period error, M = 2 (%) | 5 | 0.83 | 0.12 | 1.33 | osc |
+| first period error, M = 16 (%) | 5 | 1.74 | 0.90 | 1.96 | osc |
+| first period error on a supply ramp, M = 2 (%) | 5 | 1.00 | 0.19 | 1.81 | poweron |
+| first period error on a supply ramp, M = 16 (%) | 5 | 1.83 | 0.95 | 2.03 | poweron |
+| triangle at M = 2 (mV) | 368 to 432 | 405.4 | 404.8 | 405.1 | osc |
+| supply current at M = 16 (uA) | 80 at tt | 69.62 | 67.27 | 70.84 | osc |
+| supply current at M = 16, ten seeds (uA) | 80 | 64.3 to 74.9 | | | osc |
+| vin jump for a 50 mV vdd step (mV) | 4 | 2.42 | **6.41** | 0.50 | osc |
+| x overshoot after a reversal (%) | 25 | **174.3** | **212.9** | **152.6** | osc |
+| impedance phase error, M = 2 (deg) | 10 | 3.27 | 2.80 | 3.53 | zin |
+| impedance phase error, M = 16 (deg) | 10 | 4.08 | 3.87 | 4.12 | zin |
+| reversal step, M = 2 and 16 (mV) | 20 | 16.93 | 14.17 | 19.32 | reversal |
 | comparator_lo delay at 20 mV (us) | 0.15 | 0.023 | 0.023 | 0.023 | comparator |
 | comparator_hi delay at 20 mV (us) | 0.15 | 0.044 | 0.058 | 0.042 | comparator |
-| Gm loop phase margin (deg) | 45 | 59.5 | 57.7 | 58.8 | stability |
-| Gm loop phase margin, ten seeds (deg) | 45 | 55.4 to 62.4 | | | stability |
-| NMOS line-follower margin (deg) | 45 | 52.4 | 49.6 | 54.6 | stability |
-| PMOS line-follower margin (deg) | 45 | 52.3 | 51.9 | 49.9 | stability |
-| NMOS cascode margin (deg) | 45 | 78.8 | 68.6 | 78.3 | stability |
-| PMOS cascode margin (deg) | 45 | 74.7 | 74.7 | 76.3 | stability |
-| bias start-up (us) | 2 | 1.13 | 1.23 | 1.05 | startup |
-| power-down current (nA) | 200 at ff_hot | | | 1.88 | pd |
-| period change -40 to 85 C at M = 8 (%) | 1, stretch | 0.88 | **1.16** | 0.77 | tempco |
-| periods at K = 2, 3, 4, 7, 8 against the line (%) | 5 at tt | 2.28 | | | codes |
+| Gm loop phase margin (deg) | 45 | 59.5 | 57.8 | 58.6 | stability |
+| Gm loop phase margin, ten seeds (deg) | 45 | 55.6 to 63.6 | | | stability |
+| NMOS line-follower margin (deg) | 45 | 52.4 | 49.4 | 54.8 | stability |
+| PMOS line-follower margin (deg) | 45 | 52.3 | 51.6 | 50.1 | stability |
+| NMOS cascode margin (deg) | 45 | 78.8 | 68.4 | 78.3 | stability |
+| PMOS cascode margin (deg) | 45 | 74.7 | 74.8 | 76.3 | stability |
+| bias start-up (us) | 2 | 1.67 | 1.61 | 1.78 | startup |
+| power-down current (nA) | 200 at ff_hot | | | 41.3 | pd |
+| period change -40 to 85 C at M = 8 (%) | 1, stretch | 0.97 | **1.29** | 0.80 | tempco |
+| periods at K = 2, 3, 4, 7, 8 against the line (%) | 5 at tt | 2.59 | | | codes |
 | MOS capacitor, least share over its range (%) | 70 | 90.5 | 97.0 | 77.3 | moscaps |
 
 The nominal ratios and the supply current at ss_cold and ff_hot are from `signoff sim
@@ -134,19 +136,19 @@ a layout (comparators, bias start-up, MOS capacitors) are simulated from their s
 Over 200 fixed mismatch seeds at tt on the extracted core (`make mismatch`, doc/mismatch.md) the
 ratio T16/T2 has a mean of 7.949 and a sigma of 1.39%, from 7.553 to 8.329, all inside 7.52 to
 8.48. T(M=2) itself spreads with a sigma of 3.70%, from 14.71 to 18.02 us, mostly through the ramp
-currents; the macro is specified untrimmed. The supply current at M = 16 stays between 61.7 and
-71.7 uA in every seed.
+currents, which the trim below corrects. The supply current at M = 16 stayed between 61.7 and
+71.7 uA in every seed. That run predates the trim DAC, which adds about 3.5 uA at the reset code
+and redraws every seed's devices.
 
 The real-number model (rtl/gatmo_model.sv) takes its parameters from block runs at the same
 corner, with cmult extracted, on every run of the `model` and `agreement` benches:
 
 | Model figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 3.77 | **5.65** | 3.33 | model |
-| model against transistors, worst of M = 2 and 16 (%) | 2 | 0.37 | 0.05 | 0.35 | agreement |
+| worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 3.76 | **5.63** | 3.36 | model |
+| model against transistors, worst of M = 2 and 16 (%) | 2 | 0.41 | 0.43 | 0.37 | agreement |
 
-These figures are from `make tb_params` (model) and from `signoff sim signoff/gatmo.toml agreement`
-at each corner, on the netlists of the CI run of commit 84d29a9. The model's periods in the table
+These figures are from the same `signoff run` of the trim build. The model's periods in the table
 of periods against code above predate the model's Out2 gain at each code, wiring between the plates,
 Out2 standing current and comparator charge.
 
@@ -230,9 +232,9 @@ tt, and every figure of the specification is measured there.
 | current at code 63 over the reset code's | at least 1.30 | 1.332 | 1.329 | 1.334 | trimdac |
 | ramp current at the reset code against IB | 0.5% at tt | 0.28% | 1.60% | 1.74% | trimdac |
 | trimmed currents within 2% after en | 8 us | 5.22 us | 4.71 us | 5.84 us | startup |
-| reversal step at codes 0 and 63 | 20 mV | see below | | 19.49 mV | reversal |
-| least loop margin at codes 0 and 63 | 45 deg | 50.7 deg | | 49.9 deg | stability |
-| first period at M = 2 at codes 0 and 63 | 5% | 1.11% | 0.18% | 1.26% | trim_first |
+| reversal step at codes 0 and 63 | 20 mV | 17.00 mV | 14.36 mV | 19.49 mV | reversal |
+| least loop margin at codes 0 and 63 | 45 deg | 50.7 deg | 48.3 deg | 49.9 deg | stability |
+| first period at M = 2 at codes 0 and 63 | 5% | 0.97% | 0.18% | 1.26% | trim_first |
 
 The trimdac figures come from the schematic block with its bias at each corner, and over ten
 mismatch seeds at tt the steps span 0.60 to 1.07%, none of the wrong sign, with code 0 at 0.778 to
@@ -246,7 +248,7 @@ the plates at 10.4 us.
 ### Search
 
 The tester raises trim_en with test_en low, runs tclk and waits for trim_done; the search takes
-about 580 us at 16 us a period. The self-test block holds K = 1, waits for the wake and one period,
+591 us on the transistor macro at tt (580 us on the model). The self-test block holds K = 1, waits for the wake and one period,
 and then tries the bits of tr from the MSB down. Each trial counts both tclk edges over four
 periods (512 counts at 16 us) after skipping the period in which tr changed, and a bit is kept
 when the count is at least 510, so the search rounds to the nearest code. A final count at the
@@ -261,14 +263,26 @@ be run again. A clk_out that stops for 256 us ends the search with trim_fail.
 
 | Trimmed period at M = 2 | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| code found | | see below | 47 (model) | 14 (model) | trim |
-| error against 16 us on transistors | 1% | see below | 0.44% | 0.29% | trim |
+| code found | | 31 (transistors) | 47 (model) | 14 (model) | trim |
+| error against 16 us on transistors | 1% | 0.05% | 0.44% | 0.29% | trim |
 
 At tt the trim bench runs the whole search through d_cosim on the transistor macro. At ss_cold and
 ff_hot it runs the search on the model with that corner's parameters and applies the model's code
 to the transistor macro in a short run. `make trim_corners` runs the whole transistor search at
-the three corners, on a part 9.9% slow and one 10.3% fast at tt, and holds the code found at tt
-from -40 to 85 C; doc/trim.md records the results.
+the three corners and on a part 9.9% slow and one 10.3% fast at tt (stood in for by the bench's
+IB), and holds the code found at tt from -40 to 85 C. doc/trim.md records its runs:
+
+| Whole search on transistors | Code | Error against 16 us | Search time |
+|---|---|---|---|
+| tt | 31 | 0.05% | 591 us |
+| ss_cold | 48 | 0.15% | 574 us |
+| ff_hot | 15 | 0.49% | 567 us |
+| tt, part 9.9% slow | 43 | 0.54% | 578 us |
+| tt, part 10.3% fast | 18 | 0.38% | 560 us |
+
+After a trim at 27 C (code 31 at tt) the period at M = 2 is 16.144 us at -40 C and 15.919 us at
+85 C, so it moves 1.41% over the temperature range. The trim is done once at one temperature, and
+that drift stays.
 
 ## Layout
 
@@ -291,8 +305,13 @@ and may stand open at a release.
 
 | Row | Best figure | Cause |
 |---|---|---|
-| vin jump for a vdd step | 6.54 mV at ss_cold, extracted (2.34 at tt, 0.69 at ff_hot) | the NMOS and PMOS halves answer a supply step at different speeds and cancel in part; out of reach after six attempts |
-| x overshoot after a reversal | 152% at ff_hot, extracted (213% at ss_cold) | the lag-lead at the pair input lets x move 1/alpha times its settled step before it settles; out of reach on this compensation |
+| vin jump for a vdd step | 6.41 mV at ss_cold, extracted (2.42 at tt, 0.50 at ff_hot) | the NMOS and PMOS halves answer a supply step at different speeds and cancel in part; out of reach after six attempts |
+| x overshoot after a reversal | 153% at ff_hot, extracted (213% at ss_cold) | the lag-lead at the pair input lets x move 1/alpha times its settled step before it settles; out of reach on this compensation |
 
-The period change over temperature is a stretch row: it meets 1% at tt and ff_hot (0.88 and
-0.77%) and misses it at ss_cold (1.16%).
+The period change over temperature is a stretch row: it meets 1% at tt and ff_hot (0.97 and
+0.80%) and misses it at ss_cold (1.29%).
+
+period_linearity, a row of the specification on the model, misses at ss_cold (5.63% at K = 8)
+since the model gained Out2's standing current and the wiring between the plates; a transistor run
+at that code agrees with the model. It stands on the pending list, with the planted fault that
+relies on it.

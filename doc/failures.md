@@ -164,3 +164,7 @@ The Gm loop is weakest at K = 15, where each master share and each output unit c
 **Stability without reloading the circuit.** Changing the codes and injections of the stability bench with alter instead of alterparam and reset kept each operating point from the last one, and at trim code 63 the point at K = 2 under the ramp's current failed (timestep too small). The bench keeps reset; the trim's ends read K = 1 and 15, and the mismatch seeds the Gm loop alone.
 
 **Trim cases that a corner could reach (row selftest_bench).** The bench's cases for a period no code can reach were 45% long and 30% short of the model's period. With the parameters of ss_cold and ff_hot those periods were reachable (codes 4 and 58), and six checks failed. Fix: the cases put code 63 and code 0 5% beyond 16 us from the model's own periods at that corner.
+
+**Stability operating point at ss_cold with the trim DAC (all stability rows).** With the DAC in, the stability bench at ss_cold found no operating point at K = 2 under no ramp current and under the up-ramp's (gmin and source stepping both failed, and the transient start failed), read 0 deg there, and flagged the run as failed. More DC iterations (itl1 = 5000), gmin at 1e-15 and more source steps did not help, and more gmin steps made it worse. reltol 1e-4 found every point there, with margins within 0.001 deg of the default where both converge, but at that reltol two of ten mismatch seeds at tt lost a point that the default finds. Fix: the bench reads a run again at reltol 1e-4 only when a point is missing at the default, and says so in its output.
+
+**Power-down current with the DAC (row power_down).** The power-down current at ff_hot on the extracted core rose from 1.88 nA to 41.3 nA, from the DAC's open source switches: the parked gate line holds the units on, so each switch sees the full subthreshold current at 85 C. It stays well inside 200 nA; longer switches would cut it, at the cost of a larger drop a unit when on.
