@@ -68,7 +68,7 @@ and fx nfets switched in with groups 4 and 8.
 
 ## Results
 
-Figures are from `signoff run signoff/gatmo.toml` on the trim build (at commit dea3b1b, the stability rows from the run after its convergence fix), which simulates cmult from its drawn
+Figures are from `signoff run signoff/gatmo.toml` (the CI run of commit 1eec077), which simulates cmult from its drawn
 layout with C-only extraction and every other block from its schematic. Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 Schematic figures of this build were used while sizing and are in doc/failures.md.
@@ -260,7 +260,7 @@ of the CI run, cmult extracted).
 
 flow/run.sh takes gatmo_selftest through the stock OpenROAD flow on sky130hd (`make flow`, or
 the `flow` bench). Timed at the slow and fast Liberty corners with a 5% derate, the routed block
-has no DRC violation, 112.57 ns of worst setup slack and 0.137 ns of worst hold slack
+has no DRC violation, 115.3 ns of worst setup slack and 0.096 ns of worst hold slack
 (`signoff sim signoff/gatmo.toml flow`, about 5 minutes).
 
 ## Tools and set-up
@@ -292,10 +292,9 @@ parameters at tt, ss_cold and ff_hot for the self-test's testbench from the mode
 core in about 9 minutes on three cores, and prints the figures plotted; it needs matplotlib
 (`pip install matplotlib`). `make clean` removes `build/`.
 
-Run times on one ngspice thread, extracted core at tt: cosim about 4 min, osc about 3 min, poweron
+Run times on one ngspice thread, extracted core at tt: trim about 13 min, cosim about 4 min, osc about 3 min, poweron
 about 2.5 min, codes and tempco about 2 min each, stability about 1.5 min, the others under 30 s.
-The 200-seed mismatch run takes about 86 minutes on eight cores (3 for the offset bench, 83 for osc). The CI run (`.ci/run` on a clean clone of commit 84d29a9, with an empty HOME) took 22 min 11 s on
-eight cores and 151 core-minutes.
+The 200-seed mismatch run takes about 86 minutes on eight cores (3 for the offset bench, 83 for osc); it predates the trim DAC. The CI run (`.ci/run` on a clean clone of commit 1eec077, with an empty HOME) took 36 min 6 s on eight cores and 181 core-minutes, over the 30 minutes aimed at: the whole trim search on transistors at tt alone takes about 13 minutes of one core, and the trim DAC makes every macro-level run about a fifth slower.
 
 ## Layout of the repository
 

@@ -95,7 +95,7 @@ never drives K = 0.
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/gatmo.toml` on the trim build (commit dea3b1b; stability from the run after its convergence fix), at the reset trim code, with cmult simulated from its
+Figures are from `signoff run signoff/gatmo.toml` (the CI run of commit 1eec077), at the reset trim code, with cmult simulated from its
 C-only extraction and every other block from its schematic. Bold figures miss their limit.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Bench |
@@ -148,7 +148,7 @@ corner, with cmult extracted, on every run of the `model` and `agreement` benche
 | worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 3.76 | **5.63** | 3.36 | model |
 | model against transistors, worst of M = 2 and 16 (%) | 2 | 0.41 | 0.43 | 0.37 | agreement |
 
-These figures are from the same `signoff run` of the trim build. The model's periods in the table
+These figures are from the same CI run. The model's periods in the table
 of periods against code above predate the model's Out2 gain at each code, wiring between the plates,
 Out2 standing current and comparator charge.
 
@@ -184,7 +184,7 @@ To use it, the tester holds rst_n high, runs tclk, raises test_en and waits for 
 takes 2.12 ms at tt on the model: the wake, a period to find the first edge and two periods a
 code. Without a tester clock the flags stay at their reset values. The logic is about 1,200 cells,
 and the routed block from the stock OpenROAD flow on sky130hd (13,180 um2) has no routing
-violation, 112.57 ns of setup slack and 0.137 ns of hold slack at the slow and fast corners with
+violation, 115.3 ns of setup slack and 0.096 ns of hold slack at the slow and fast corners with
 a 5% derate (`flow` bench).
 
 For the trim, the tester raises trim_en with test_en low and waits for trim_done. The block runs
