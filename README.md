@@ -127,6 +127,11 @@ supply current 64.3 to 74.9 uA.
 cmult is drawn by layout/cmult.tcl on the kit's device generators (16,800 um2, doc/cmult_layout.png).
 KLayout and Magic DRC are clean and Netgen LVS matches (`signoff run signoff/cmult.toml`).
 
+doc/mismatch.md and doc/crossings.md come from the build before the trim DAC (commit 7426fae) and
+were not renewed with it; the DAC redrew every seed and added about 3.5 uA to the supply current.
+doc/trim.md comes from `make trim_corners` on the trim build (the tree of commit dea3b1b, extracted
+cmult).
+
 Rows still open, with their best figures and reasons, are listed in `signoff/pending`. The attempts
 behind each open row are in doc/failures.md, and the review cases in doc/design_review.rst. period_linearity is open
 at ss_cold (see Model). The rows supply_step and x_overshoot carry three records each in out_of_reach in
