@@ -459,6 +459,13 @@ Severity is *high* where the case breaks a binding row and *medium* where it eat
        flag allows half a step and one count.
      - logic bench cases for each outcome
      - yes
+   * - W1
+     - en tied high on a supply ramp slower than the wake: the fixed delay releases the plates
+       below 1.62 V and the first period can fail 5%.
+     - low
+     - Datasheet: en rises after vdd settles.
+     - poweron runs 10 us ramps only
+     - no
 
 
 Period ratio budget

@@ -38,8 +38,10 @@ The self-test's pins are listed under Self-test.
 | clk_out load | sky130_fd_sc_hd__clkbuf_4 with 20 fF |
 | code and enable inputs | sky130_fd_sc_hd levels from vdd |
 
-Corners used for every figure below are tt (1.8 V, 27 C, typical resistors and capacitors),
-ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+The bench mirror does not deliver exactly 0.5 uA at ss_cold, at ff_hot or over temperature, and the
+figures there include its error. Corners used for every figure below are tt (1.8 V, 27 C, typical
+resistors and capacitors), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot
+(1.98 V, 85 C, low).
 
 ## Power-down and wake-up
 
@@ -48,15 +50,17 @@ comparators are off and clk_out is low. The power-down current is 41.3 nA at ff_
 extracted core (`pd` bench), most of it leakage of the trim DAC's open source switches under
 its parked gate line.
 
-When en rises the bias starts within 1.78 us (1.67 us at tt, `startup` bench, schematic), and
-the trimmed currents follow within 5.84 us. The
-wake timer then holds the plates together at the lower threshold while the multiplier's loops
-settle, and releases them about 10 us after en. Its capacitor stands between vdd and its ramp node
-and is empty in power-down and at power-on alike, so a supply that ramps up with en already high
-also gets the full wake. clk_out rises at the release and the first up-ramp starts from the lower
-threshold, so the first period is within 2.1% of the settled one at M = 2 and M = 16 at every
-corner, after en (`osc` bench) and on a supply ramped from 0 V in 10 us with en high (`poweron`
-bench), both on the extracted core.
+When en rises the bias starts within 1.78 us (1.67 us at tt, `startup` bench, schematic), and the
+trimmed currents follow within 5.84 us. The wake timer then holds the plates together at the lower
+threshold while the multiplier's loops settle, and releases them about 10 us after en. Its capacitor
+stands between vdd and its ramp node and is empty in power-down and at power-on alike, so a supply
+that ramps up with en already high also gets the full wake. The wake is a fixed delay and does not
+watch the supply. With en tied high the supply must therefore be within 1.62 to 1.98 V when the wake
+ends. On a slower supply ramp the oscillator starts below that range and its first period can fail
+the 5% limit, so en must then rise only after vdd has settled. clk_out rises at the release and the
+first up-ramp starts from the lower threshold, so the first period is within 2.1% of the settled one
+at M = 2 and M = 16 at every corner, after en (`osc` bench) and on a supply ramped from 0 V in 10 us
+with en high (`poweron` bench), both on the extracted core.
 
 ## Period against code
 
@@ -148,9 +152,13 @@ corner, with cmult extracted, on every run of the `model` and `agreement` benche
 | worst deviation from 2·Cplaced·M·dV/IB over 15 codes (%) | 5 | 3.76 | **5.63** | 3.36 | model |
 | model against transistors, worst of M = 2 and 16 (%) | 2 | 0.41 | 0.43 | 0.37 | agreement |
 
-These figures are from the same CI run. The model's periods in the table
-of periods against code above predate the model's Out2 gain at each code, wiring between the plates,
-Out2 standing current and comparator charge.
+These figures are from the same CI run. The deviation is taken against the line at the ramp's own
+current and the ladder's window. The agreement figures hold with ib from the bench's PMOS mirror on
+both sides. The model scales its currents from 0.5 uA, but its block runs received that mirror's
+current, which is below 0.5 uA at ss_cold and above it at ff_hot. A model driven with exactly 0.5 uA
+therefore lies further from the transistors at those corners, by the mirror's error. The model's
+periods in the table of periods against code above predate the model's Out2 gain at each code,
+wiring between the plates, Out2 standing current and comparator charge.
 
 ![Multiplier impedance phase](zin_phase.png)
 
@@ -238,12 +246,12 @@ tt, and every figure of the specification is measured there.
 
 The trimdac figures come from the schematic block with its bias at each corner, and over ten
 mismatch seeds at tt the steps span 0.60 to 1.07%, none of the wrong sign, with code 0 at 0.778 to
-0.786 and code 63 at 1.323 to 1.342 of the reset current. The other rows run on the whole macro
-with cmult extracted. At the other corners the ramp current at the reset code is as far from IB as
-the bias's own unit copies are, trimmed or not. The trimmed currents settle after the bias, because
-the DAC's gate line carries about 20 pF on 1 uA; it is parked a threshold below vdd in power-down
-with every source open, so it settles from above, and it is settled well before the wake releases
-the plates at 10.4 us.
+0.786 and code 63 at 1.323 to 1.342 of the reset current. The other rows run on the whole macro with
+cmult extracted. For the ramp current at the reset code against IB: at ss_cold and ff_hot most of
+this figure is the bench mirror's own error, since it is held against the reference behind that
+mirror. The trimmed currents settle after the bias, because the DAC's gate line carries about 20 pF
+on 1 uA; it is parked a threshold below vdd in power-down with every source open, so it settles from
+above, and it is settled well before the wake releases the plates at 10.4 us.
 
 ### Search
 
@@ -282,7 +290,7 @@ IB), and holds the code found at tt from -40 to 85 C. doc/trim.md records its ru
 
 After a trim at 27 C (code 31 at tt) the period at M = 2 is 16.144 us at -40 C and 15.919 us at
 85 C, so it moves 1.41% over the temperature range. The trim is done once at one temperature, and
-that drift stays.
+that drift stays. These figures include the bench mirror's own drift over temperature.
 
 ## Layout
 
@@ -309,9 +317,10 @@ and may stand open at a release.
 | x overshoot after a reversal | 153% at ff_hot, extracted (213% at ss_cold) | the lag-lead at the pair input lets x move 1/alpha times its settled step before it settles; out of reach on this compensation |
 
 The period change over temperature is a stretch row: it meets 1% at tt and ff_hot (0.97 and
-0.80%) and misses it at ss_cold (1.29%).
+0.80%) and misses it at ss_cold (1.29%). These figures include the bench mirror's own drift over
+temperature.
 
-period_linearity, a row of the specification on the model, misses at ss_cold (5.63% at K = 8)
-since the model gained Out2's standing current and the wiring between the plates; a transistor run
-at that code agrees with the model. It stands on the pending list, with the planted fault that
-relies on it.
+period_linearity, a row of the specification on the model, misses at ss_cold (5.63% at K = 8,
+against the line at the ramp's own current and the ladder's window) since the model gained Out2's
+standing current and the wiring between the plates; a transistor run at that code agrees with the
+model. It stands on the pending list, with the planted fault that relies on it.
