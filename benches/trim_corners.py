@@ -101,8 +101,8 @@ def main():
     for temperature in TEMPERATURES:
         lines.append(f"| {temperature} C | {held[temperature]:.3f} us | {100 * (held[temperature] / TARGET_US - 1):+.2f}% |")
     change = 100 * (held[85] - held[-40]) / held[27]
-    lines += ["", f"The trimmed period moves {change:+.2f}% from -40 to 85 C. This figure includes the bench mirror's own",
-              "drift over temperature, since ib comes from the bench's PMOS mirror.", ""]
+    lines += ["", f"The trimmed period moves {change:+.2f}% from -40 to 85 C. This figure includes the drift of the",
+              "bench's PMOS mirror that feeds ib.", ""]
     (ROOT / "doc/trim.md").write_text("\n".join(lines))
     print("\n".join(lines))
     return 0

@@ -111,7 +111,8 @@ exactly 0.5 uA at ss_cold, at ff_hot or over temperature, and the figures there 
 the tempco row's figures include the mirror's own drift over temperature. The nominal ratios and
 the supply current at ss_cold and ff_hot are from
 `signoff sim signoff/gatmo.toml osc --corner tt,ss_cold,ff_hot --samples 0` on the same netlists,
-since the CI rows print the ratio over seeds and the supply current at tt. The codes bench switches the code at fixed times sized for the periods at tt, so it is read at tt only.
+since the CI rows print the ratio over seeds and the supply current at tt. The codes bench switches
+the code at fixed times sized for the periods at tt, so it is read at tt only.
 The follower loops are read at K = 1, 3, 5, 7 and 15, and the Gm loop at K = 1, 2, 4, 6, 8 and 15.
 
 The period ratio over mismatch is in doc/mismatch.md (`make mismatch`, 200 fixed seeds at tt,
@@ -166,9 +167,6 @@ carries back after the turn. Its parameters come from block runs at the same cor
 
 The deviation is from the `model` bench of `make tb_params` and the agreement from the `agreement`
 bench, each at every corner with cmult extracted, on the circuits of the CI run of commit 84d29a9.
-The deviation is taken against the line at the ramp's own current and the ladder's window. The
-agreement holds with ib from the bench's PMOS mirror on both sides; doc/datasheet.md (model table)
-says why a model driven with exactly 0.5 uA lies further from the transistors at ss_cold and ff_hot.
 Against that CI run (1.60, 0.54 and 0.73%), three terms were added. The Out2 groups' gains do not add up, because
 a unit's standing current follows 1/M (16.01 summed against 15.62 measured at K = 15, tt), the 29 fF
 of extracted wiring between vin and x is multiplied with Cplaced, and Out2's standing current at
@@ -177,7 +175,9 @@ comparators' charge adds 0.07% at M = 2. The model is still 0.3 to 0.4% short at
 ff_hot, and doc/failures.md lists what was measured for it. Code 8 at ss_cold lies 5.65% above the
 line at the ramp's own current and the ladder's window, from group 8's gain and Out2's standing
 current at that code, and a transistor run at that code agrees with the model within 0.06%, so the
-row is on the pending list.
+row is on the pending list. The agreement holds with ib from the bench's PMOS mirror on both sides;
+doc/datasheet.md (model table) says why a model driven with exactly 0.5 uA lies further from the
+transistors at ss_cold and ff_hot.
 
 ## Trim
 

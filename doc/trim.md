@@ -25,5 +25,5 @@ Code 31, found at tt and 27 C, held at tt and 1.8 V:
 | 27 C | 15.992 us | -0.05% |
 | 85 C | 15.919 us | -0.51% |
 
-The trimmed period moves -1.41% from -40 to 85 C. This figure includes the bench mirror's own
-drift over temperature, since ib comes from the bench's PMOS mirror.
+The trimmed period moves -1.41% from -40 to 85 C. This figure includes the drift of the
+bench's PMOS mirror that feeds ib.
